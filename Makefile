@@ -1,0 +1,44 @@
+# NERCA build
+
+SHELL := /bin/bash
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := nerca_pixel nerca_colline nerca_switches nerca_cdac nerca_comp nerca_drivers
+NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists rtl test unit ramp blocks clean
+
+all: netlists rtl
+
+# netlist each leaf as a subcircuit
+# xschem needs a ~/.xschem folder and an undo store in memory to run many at once
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem) $< >$(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# unit tests, then the whole sign-off
+test: all unit
+	signoff run signoff/nerca.toml
+
+unit:
+	cd tests && tclsh all.tcl
+
+# the 16-step ramp at the typical corner
+ramp: all
+	signoff sim signoff/nerca.toml channel --corner tt
+
+# block design runs at every corner, outside the sign-off
+BLOCK_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start comp_noise comp_energy comp_offset drivers_timing drivers_energy
+blocks: netlists
+	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench || exit 1; done
+
+clean:
+	rm -rf $(BUILD)
+
+# block rules
+include $(wildcard mk/*.mk)

@@ -1,0 +1,114 @@
+# Channel ramp bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib spice.tcl]
+source [file join $root benches lib controller.tcl]
+
+# Exposures: a warm-up at full scale, the dark step, one more dark, then steps 1 to 15
+set step_v 0.05
+set steps 16
+set exposures [list 0.75 0.0 0.0]
+for {set step 1} {$step < $steps} {incr step} {
+    lappend exposures [expr {$step * $step_v}]
+}
+set conversions [llength $exposures]
+
+# Conversions of the ramp, and the two dark ones compared for memory
+# The warm-up (conversion 0) gives no valid pulse, so valid pulse k ends conversion k.
+set measured [expr {$conversions - 1}]
+set ramp [list 1]
+for {set k 3} {$k <= $measured} {incr k} {
+    lappend ramp $k
+}
+set dark_after_full 1
+set dark_after_dark 2
+
+# Photodiode capacitance, used only to size the photocurrents; the fit reads the real swing
+set pd_capacitance 25.5e-15
+
+set point [spice::corner]
+set dir [dict get $point dir]
+set vdd [dict get $point vdd]
+puts "channel: corner [dict get $point corner], $vdd V, [dict get $point temp] C"
+
+# Build the photocurrent wave, each exposure ending as the next signal window opens
+set wave [list 0 0]
+set index 0
+foreach exposure $exposures {
+    if {$index == 0} {
+        set start 10e-9
+    } else {
+        set start [controller::reset_sample [expr {$index - 1}]]
+    }
+    set stop [controller::signal_window $index]
+    set current [expr {$pd_capacitance * $exposure / ($stop - $start)}]
+    lappend wave $start 0 [expr {$start + 1e-9}] $current [expr {$stop - 1e-9}] $current $stop 0
+    incr index
+}
+set stop_time [expr {[controller::conversion_start $conversions] + 700e-9}]
+
+# Write the deck
+set deck [file join $dir channel.sp]
+set half [expr {$vdd / 2.0}]
+set channel [open $deck w]
+puts $channel "* NERCA channel ramp at [dict get $point corner]"
+puts $channel ".include [dict get $point header]"
+puts $channel ".include [dict get $point netlist]"
+puts $channel [controller::bench_text $root $dir $vdd [dict get $point vpix]]
+puts $channel "iphoto pd 0 pwl([join $wave { }])"
+puts $channel ".ic v(pd)=[dict get $point vpix]"
+puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(vdd) v(vddpix) i(vvdd) i(vvddpix) v(refp_source) v(refn_source) v(vcm_source) v(vpix_source) i(vrefp) i(vrefn) i(vvcm) i(vvpix)"
+puts $channel ".control"
+puts $channel "set num_threads=1"
+puts $channel "tran 5n $stop_time 0 50n"
+for {set k 1} {$k <= $measured} {incr k} {
+    puts $channel "meas tran vs_$k find v(pd) when v(samp_p)=$half fall=[expr {$k + 1}]"
+    puts $channel "meas tran vr_$k find v(pd) when v(samp_n)=$half fall=[expr {$k + 1}]"
+    puts $channel "meas tran code_$k find v(code) when v(valid)=$half fall=$k"
+}
+puts $channel "let supply_power = -(v(vdd) * i(vvdd) + v(vddpix) * i(vvddpix))"
+puts $channel "let reference_power = -(v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn) + v(vcm_source) * i(vvcm) + v(vpix_source) * i(vvpix))"
+puts $channel "wrdata [file join $dir supply_power.txt] supply_power"
+puts $channel "wrdata [file join $dir reference_power.txt] reference_power"
+puts $channel ".endc"
+puts $channel ".end"
+close $channel
+
+# Simulate
+puts "channel: simulating [format %.1f [expr {$stop_time * 1e6}]] us of $conversions conversions"
+lassign [spice::run $deck [file join $dir channel.log]] text cpu_seconds
+set names {}
+for {set k 1} {$k <= $measured} {incr k} {
+    lappend names vs_$k vr_$k code_$k
+}
+set values [spice::values $text $names]
+
+# Collect the ramp
+for {set k 1} {$k <= $measured} {incr k} {
+    set swing($k) [expr {[dict get $values vr_$k] - [dict get $values vs_$k]}]
+    set code($k) [expr {int(round([dict get $values code_$k]))}]
+    puts [format "channel: conversion %2d  swing %.4f V  code %3d" $k $swing($k) $code($k)]
+}
+set swings [lmap k $ramp {set swing($k)}]
+set codes [lmap k $ramp {set code($k)}]
+puts "channel: ramp codes $codes"
+
+# Energy over the conversions after the warm-up
+set window_start [controller::conversion_start 1]
+set window_stop [controller::conversion_start $conversions]
+set counted $measured
+foreach {file label} {supply_power.txt energy_pj reference_power.txt reference_energy_pj} {
+    set rows [measure::read_columns [file join $dir $file] 2]
+    set joules [measure::energy [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}] $window_start $window_stop]
+    set energy($label) [expr {$joules / $counted * 1e12}]
+}
+
+# Report, the figures that need no fit first
+puts [format "cpu_s = %.1f" $cpu_seconds]
+puts [format "energy_pj = %.3f" $energy(energy_pj)]
+puts [format "reference_energy_pj = %.3f" $energy(reference_energy_pj)]
+puts [format "memory_lsb = %d" [expr {$code($dark_after_full) - $code($dark_after_dark)}]]
+puts "reversals = [measure::reversals $codes]"
+puts [format "fit_error_lsb = %.4f" [measure::fit_error $swings $codes]]
+puts [format "swing_v = %.4f" [measure::swing $swings $codes]]

@@ -1,0 +1,199 @@
+# Transfer and energy measurements
+
+package require Tcl 8.6
+package provide nerca_measure 1.0
+
+namespace eval measure {
+    variable full_code 255
+    variable least_steps 8
+}
+
+# Read a table of numbers, one row a line
+proc measure::read_columns {path {columns 0}} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$columns > 0 && [llength $fields] != $columns} {
+            error "line $number of $path is garbled: expected $columns fields, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "line $number of $path is garbled: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no data"
+    }
+    return $rows
+}
+
+# Fit y = gain * x + offset by least squares
+proc measure::fit {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "fit needs as many inputs as outputs"
+    }
+    if {$count < 2} {
+        error "fit needs two points or more"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {abs($denominator) < 1e-30} {
+        error "fit needs inputs that differ"
+    }
+    set gain [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $gain * $sx) / $count}]
+    return [list $gain $offset]
+}
+
+# Keep the steps below full scale, in input order
+proc measure::unsaturated {xs codes} {
+    variable full_code
+    variable least_steps
+    if {[llength $xs] != [llength $codes]} {
+        error "as many inputs as codes are needed"
+    }
+    set keptx {}
+    set keptc {}
+    foreach x $xs code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > $full_code} {
+            error "'$code' is not a code"
+        }
+        if {$code < $full_code} {
+            lappend keptx $x
+            lappend keptc $code
+        }
+    }
+    if {[llength $keptc] < $least_steps} {
+        error "only [llength $keptc] steps lie below code $full_code, at least $least_steps are needed"
+    }
+    return [list $keptx $keptc]
+}
+
+# Largest distance of a code from the gain-and-offset fit, in LSB
+proc measure::fit_error {xs codes} {
+    lassign [unsaturated $xs $codes] keptx keptc
+    lassign [fit $keptx $keptc] gain offset
+    set worst 0.0
+    foreach x $keptx code $keptc {
+        set error [expr {abs($code - ($gain * $x + $offset))}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Count the steps whose code falls below the one before
+proc measure::reversals {codes} {
+    set count 0
+    set previous {}
+    foreach code $codes {
+        if {![string is integer -strict $code]} {
+            error "'$code' is not a code"
+        }
+        if {$previous ne "" && $code < $previous} {
+            incr count
+        }
+        set previous $code
+    }
+    return $count
+}
+
+# Input at the last step below full scale
+proc measure::swing {xs codes} {
+    lassign [unsaturated $xs $codes] keptx keptc
+    return [lindex $keptx end]
+}
+
+# Integrate power over a window by the trapezoid rule
+proc measure::energy {times powers start stop} {
+    if {[llength $times] != [llength $powers] || [llength $times] < 2} {
+        error "energy needs matching time and power samples, two or more"
+    }
+    if {$stop <= $start} {
+        error "energy window is empty"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "energy window lies outside the samples"
+    }
+    set total 0.0
+    set lastt {}
+    set lastp {}
+    foreach t $times p $powers {
+        if {$lastt ne "" && $t < $lastt} {
+            error "time runs backwards at $t"
+        }
+        if {$lastt ne "" && $t > $start && $lastt < $stop} {
+            set t0 [expr {max($lastt, $start)}]
+            set t1 [expr {min($t, $stop)}]
+            if {$t1 > $t0} {
+                set slope [expr {($p - $lastp) / ($t - $lastt)}]
+                set p0 [expr {$lastp + $slope * ($t0 - $lastt)}]
+                set p1 [expr {$lastp + $slope * ($t1 - $lastt)}]
+                set total [expr {$total + 0.5 * ($p0 + $p1) * ($t1 - $t0)}]
+            }
+        }
+        set lastt $t
+        set lastp $p
+    }
+    return $total
+}
+
+# Root of the sum of squares
+proc measure::rss {values} {
+    if {[llength $values] == 0} {
+        error "rss needs one value or more"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Find the least passing value by a fixed number of halvings
+proc measure::bisect {low high steps passes} {
+    if {$high <= $low} {
+        error "bisection needs low below high"
+    }
+    if {![{*}$passes $high]} {
+        error "bisection: $high does not pass"
+    }
+    if {[{*}$passes $low]} {
+        error "bisection: $low already passes"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$passes $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $high
+}

@@ -1,0 +1,18 @@
+# Project test suites
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+# Keep the running totals, which the last cleanup holds in full
+set passed 0
+set failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+
+runAllTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

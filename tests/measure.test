@@ -1,0 +1,161 @@
+# Measurement procedures
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib measure.tcl]
+set cases [file join $here cases]
+
+proc column {rows index} {
+    lmap row $rows {lindex $row $index}
+}
+
+# Fit
+
+test fit-known-line {gain and offset of an exact line} -body {
+    lassign [measure::fit {0 1 2 3} {8 408 808 1208}] gain offset
+    list [format %.6f $gain] [format %.6f $offset]
+} -result {400.000000 8.000000}
+
+test fit-negative-gain {a falling line keeps its sign} -body {
+    lassign [measure::fit {0 1 2} {10 8 6}] gain offset
+    list [format %.3f $gain] [format %.3f $offset]
+} -result {-2.000 10.000}
+
+test fit-one-point {one point cannot be fitted} -body {
+    measure::fit {1} {2}
+} -returnCodes error -match glob -result {*two points*}
+
+# Fit error
+
+test fit-error-ideal {an exact ramp has no error} -body {
+    set rows [measure::read_columns [file join $cases ramp_ideal.txt] 2]
+    format %.6f [measure::fit_error [column $rows 0] [column $rows 1]]
+} -result {0.000000}
+
+test fit-error-positive-first {a larger positive error before a smaller negative one} -body {
+    # Codes on 8 + 20 k with +3 at step 2 and -1 at step 6; the fit is found and the worst is near 3
+    set xs {0 1 2 3 4 5 6 7 8 9}
+    set codes {8 28 51 68 88 108 127 148 168 188}
+    set worst [measure::fit_error $xs $codes]
+    expr {$worst > 2.5 && $worst < 3.0}
+} -result 1
+
+test fit-error-negative-first {a larger negative error before a smaller positive one} -body {
+    set xs {0 1 2 3 4 5 6 7 8 9}
+    set codes {8 28 45 68 88 108 129 148 168 188}
+    set worst [measure::fit_error $xs $codes]
+    expr {$worst > 2.5 && $worst < 3.0}
+} -result 1
+
+test fit-error-not-halved {a step of 2 codes off a line reads near 2, not 1 or 4} -body {
+    set xs {0 1 2 3 4 5 6 7 8 9 10}
+    set codes {8 28 48 68 88 110 128 148 168 188 208}
+    set worst [measure::fit_error $xs $codes]
+    expr {$worst > 1.6 && $worst < 2.0}
+} -result 1
+
+test fit-error-ignores-saturated {steps at 255 stay out of the fit} -body {
+    set xs {0 1 2 3 4 5 6 7 8 9}
+    set codes {8 28 48 68 88 108 128 148 255 255}
+    format %.6f [measure::fit_error $xs $codes]
+} -result {0.000000}
+
+test fit-error-too-few-steps {fewer than eight unsaturated steps must fail} -body {
+    measure::fit_error {0 1 2 3 4 5 6 7 8} {8 40 80 120 160 200 240 255 255}
+} -returnCodes error -match glob -result {*only 7 steps*}
+
+test fit-error-bad-code {a code above 255 is refused} -body {
+    measure::fit_error {0 1 2 3 4 5 6 7 8} {8 40 80 120 160 200 240 250 256}
+} -returnCodes error -match glob -result {*not a code*}
+
+# Reversals
+
+test reversals-monotonic {a rising ramp has none} -body {
+    measure::reversals {8 28 48 48 68 255 255}
+} -result 0
+
+test reversals-one {a single drop counts once} -body {
+    measure::reversals {8 28 27 48 68}
+} -result 1
+
+test reversals-two {two drops, in either place, count twice} -body {
+    list [measure::reversals {8 7 28 48 47}] [measure::reversals {10 28 20 48 30}]
+} -result {2 2}
+
+test reversals-rising-input-only {a falling sequence counts every step} -body {
+    measure::reversals {40 30 20 10}
+} -result 3
+
+# Swing
+
+test swing-last-unsaturated {swing is the input of the last step below 255} -body {
+    set rows [measure::read_columns [file join $cases ramp_ideal.txt] 2]
+    measure::swing [column $rows 0] [column $rows 1]
+} -result 0.60
+
+test swing-too-few-steps {fewer than eight unsaturated steps must fail} -body {
+    measure::swing {0 0.1 0.2 0.3 0.4} {8 60 120 180 255}
+} -returnCodes error -match glob -result {*only 4 steps*}
+
+# Energy
+
+test energy-square {2 mW for 2 us is 4 nJ} -body {
+    set rows [measure::read_columns [file join $cases power_square.txt] 2]
+    format %.4e [measure::energy [column $rows 0] [column $rows 1] 0 5e-6]
+} -result {4.0000e-09}
+
+test energy-window {a window cutting the pulse keeps only its part} -body {
+    set rows [measure::read_columns [file join $cases power_square.txt] 2]
+    format %.4e [measure::energy [column $rows 0] [column $rows 1] 2e-6 4e-6]
+} -result {2.0000e-09}
+
+test energy-ramp {a linear ramp integrates to its mean} -body {
+    format %.4e [measure::energy {0 1e-6} {0 1e-3} 0 1e-6]
+} -result {5.0000e-10}
+
+test energy-sign {negative power stays negative} -body {
+    format %.4e [measure::energy {0 1e-6} {-1e-3 -1e-3} 0 1e-6]
+} -result {-1.0000e-09}
+
+test energy-outside {a window past the samples must fail} -body {
+    measure::energy {0 1e-6} {1 1} 0 2e-6
+} -returnCodes error -match glob -result {*outside*}
+
+# Files
+
+test read-missing {a missing file must fail} -body {
+    measure::read_columns [file join $cases no_such_file.txt] 2
+} -returnCodes error -match glob -result {cannot read*}
+
+test read-garbled {a field that is no number must fail} -body {
+    measure::read_columns [file join $cases ramp_garbled.txt] 2
+} -returnCodes error -match glob -result {line 3 of * is garbled*}
+
+test read-short-line {a line with a missing field must fail} -body {
+    measure::read_columns [file join $cases ramp_short_line.txt] 2
+} -returnCodes error -match glob -result {line 2 of * is garbled*}
+
+# Sums and searches
+
+test rss-known {3 and 4 give 5} -body {
+    measure::rss {3 4}
+} -result 5.0
+
+test rss-sign {a negative term adds like a positive one} -body {
+    measure::rss {-3 4}
+} -result 5.0
+
+test bisect-threshold {the least passing value of a step at 3.2} -body {
+    proc passes {value} { expr {$value >= 3.2} }
+    format %.3f [measure::bisect 0 10 20 passes]
+} -result {3.200}
+
+test bisect-high-fails {a high end that fails must fail} -body {
+    proc never {value} { return 0 }
+    measure::bisect 0 10 5 never
+} -returnCodes error -match glob -result {*does not pass*}
+
+cleanupTests

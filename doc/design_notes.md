@@ -1,0 +1,57 @@
+# Design notes
+
+Each entry is a failure met while building the channel, with its cause and the fix. Figures are from the schematic unless an entry says otherwise.
+
+## Pixel and column
+
+**Photocurrent steps too large.** The channel bench sized its photocurrents for 33 fF on the photodiode node, and the ramp steps came out near 58 mV instead of 50 mV once the photocurrent was held to its exposure window. The node holds about 25.5 fF at tt (the 5 x 5 um junction, the follower's gate and the reset drain), so the bench now sizes them for 25.5 fF. The fit reads the real photodiode swing in any case.
+
+## Capacitor arrays and switches
+
+**COL switch overdrive under 0.15 V at ss_cold.** At L = 0.15 um the nfet_01v8_lvt COL switch had 0.14 V of overdrive with the column at 0.65 V. The low-threshold NMOS has its highest threshold at minimum length (0.83 V against 0.74 V at 0.35 um). The switch is now 0.35 um long, which gives 0.24 V (benches/cdac_overdrive.sp).
+
+**False settling time.** With default tolerances the falling MSB step read 60 ns at tt. The 0.1 LSB band is 3e-4 of the top-plate level, finer than ngspice's default reltol. The step bench runs with reltol = 1e-5 and vntol = 1e-7 and reads 4.1 ns.
+
+**Slow step bench.** A 0.05 ns print step capped the time step and made the step bench take a minute. A 2 ns maximum step brought it to 24 s.
+
+## Comparator
+
+**Hysteresis.** With a NAND SR latch driven directly by the latch nodes, a -1 mV input after a +1 mV decision read high (tt, 1.35 V common mode). The NAND input load depended on the stored state. Inverters now sit between the latch nodes and a NOR SR latch, so both nodes see equal loads in either state.
+
+**Slow decisions at ss_cold.** With a regular-threshold input pair a 1 mV decision took 220 ns at a 0.7 V common mode. The pair is now nfet_01v8_lvt.
+
+**Noise with regular-threshold latch NMOS.** At ss_cold and 1.35 V common mode the cross-coupled NMOS pulled the pair out of saturation during integration, and the estimate read 0.45 mV. Low-threshold cross-coupled devices give 0.11 mV.
+
+**Noise with a wide tail.** A 4/0.15 um tail ended the integration in 0.12 ns, and the estimate read 1.8 mV. A 0.42/4 um tail and a 27 fF MIM capacitor on each latch node lengthen it to about 9 ns at tt.
+
+**Metastable start of the SR latch.** The operating point of the symmetric NOR latch left OUT at 0.86 V at tt. One pull-down is wider (M18, 0.84 um), so the latch starts at a rail.
+
+**False flips in the simulator.** With trapezoidal integration and a 1 ns maximum step the SR latch flipped in 12 of 30 mismatch samples, giving 12 mV of apparent offset. Gear integration gives the same decisions as a 0.1 ns step, so every bench that clocks the comparator uses method=gear.
+
+## Channel bench
+
+**Codes alternating between 254 and 1.** The first ramp ran the controller's port order (cmp_clk before dac7) into the channel, whose cmp_clk port comes after dac0. The comparator was clocked by dac0. The bench now writes the two port orders from separate lists.
+
+**Photocurrent inside the sampling windows.** The photocurrent wave had no zero point at the start of each exposure, so the current ramped up through the pixel reset and both sampling windows. The reset levels fell by 10 mV a conversion and the dark conversion after a full-scale one read 3 codes off the next. Each exposure now starts with a zero point, and the reset levels repeat within 0.5 mV.
+
+**A channel point over 13 CPU-minutes.** A 0.5 ns print step in the tran line also capped the time step at 0.5 ns. The deck now uses a 5 ns step, a 50 ns maximum step and saves only the vectors that it measures.
+
+**Only one cell in the command bench's netlist.** signoff gives a command bench only the cells named in its `cell` key, so the channel bench first failed on an unknown subcircuit. The channel and ssf_search benches now name all six leaves.
+
+## Noise bench
+
+**Sampler noise of 0.44 mV.** The first sampler estimate integrated the noise of the full array, bottom-plate switches included, up to 100 GHz. By equipartition that gives kT/C of the top plate's small capacitance to ground, not of the array. The estimate now lumps the 256 units into one kit MIM with its bottom plate at AC ground and reads 0.10 mV referred to the photodiode.
+
+## Controller
+
+**Comparisons written as redirections.** In an ngspice control block `let x = a > b` redirects output to a file named b. The smoke deck uses `gt`.
+
+**Commas dropped by echo.** ngspice's echo drops commas outside quotes, which broke the summary line. The text is quoted.
+
+**$isunknown on a concatenation.** Icarus 13 flagged fully known outputs as unknown through $isunknown on a concatenation. The testbench checks the reduction XOR of a declared 25-bit wire against 1'bx.
+
+**vlnggen naming and exit status.** vlnggen names its library after a .v source and exits 0 when the build fails. The make rule builds in a fresh folder, takes whatever library is left and fails if there is none.
+
+**d_cosim bit order.** d_cosim takes each vector most significant bit first. The bench lists the inputs as cmp_out, rst_n, clk and the outputs from out_vec[24] down.
+
+**No reset edge in Icarus.** A `logic rst_n = 1'b0` initialiser makes no falling edge, so the asynchronous reset took effect only at the next clock edge. The testbench starts rst_n unknown and drives it low at 10 ns.
