@@ -30,7 +30,7 @@ unit:
 
 # the 16-step ramp at the typical corner
 ramp: all
-	signoff sim signoff/nerca.toml channel --corner tt
+	signoff sim signoff/nerca.toml channel --corner tt --at temp=27
 
 # block design runs at every corner, outside the sign-off
 BLOCK_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start comp_noise comp_energy comp_offset drivers_timing drivers_energy

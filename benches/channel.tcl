@@ -58,7 +58,7 @@ puts $channel ".include [dict get $point netlist]"
 puts $channel [controller::bench_text $root $dir $vdd [dict get $point vpix]]
 puts $channel "iphoto pd 0 pwl([join $wave { }])"
 puts $channel ".ic v(pd)=[dict get $point vpix]"
-puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(vdd) v(vddpix) i(vvdd) i(vvddpix) v(refp_source) v(refn_source) v(vcm_source) v(vpix_source) i(vrefp) i(vrefn) i(vvcm) i(vvpix)"
+puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(xchannel.topp) v(xchannel.topn) v(vdd) v(vddpix) i(vvdd) i(vvddpix) v(refp_source) v(refn_source) v(vcm_source) v(vpix_source) i(vrefp) i(vrefn) i(vvcm) i(vvpix)"
 puts $channel ".control"
 puts $channel "set num_threads=1"
 puts $channel "tran 5n $stop_time 0 50n"
@@ -66,6 +66,14 @@ for {set k 1} {$k <= $measured} {incr k} {
     puts $channel "meas tran vs_$k find v(pd) when v(samp_p)=$half fall=[expr {$k + 1}]"
     puts $channel "meas tran vr_$k find v(pd) when v(samp_n)=$half fall=[expr {$k + 1}]"
     puts $channel "meas tran code_$k find v(code) when v(valid)=$half fall=$k"
+}
+# Top plates in cycles 7 and 8 of the two dark conversions, just before each decision
+foreach k [list $dark_after_full $dark_after_dark] {
+    foreach cycle {7 8} {
+        set at [expr {[controller::conversion_start $k] + ($cycle - 1) * $controller::period + 0.48 * $controller::period}]
+        puts $channel "meas tran top_p_${k}_$cycle find v(xchannel.topp) at=$at"
+        puts $channel "meas tran top_n_${k}_$cycle find v(xchannel.topn) at=$at"
+    }
 }
 puts $channel "let supply_power = -(v(vdd) * i(vvdd) + v(vddpix) * i(vvddpix))"
 puts $channel "let reference_power = -(v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn) + v(vcm_source) * i(vvcm) + v(vpix_source) * i(vvpix))"
@@ -81,6 +89,11 @@ lassign [spice::run $deck [file join $dir channel.log]] text cpu_seconds
 set names {}
 for {set k 1} {$k <= $measured} {incr k} {
     lappend names vs_$k vr_$k code_$k
+}
+foreach k [list $dark_after_full $dark_after_dark] {
+    foreach cycle {7 8} {
+        lappend names top_p_${k}_$cycle top_n_${k}_$cycle
+    }
 }
 set values [spice::values $text $names]
 
@@ -108,7 +121,15 @@ foreach {file label} {supply_power.txt energy_pj reference_power.txt reference_e
 puts [format "cpu_s = %.1f" $cpu_seconds]
 puts [format "energy_pj = %.3f" $energy(energy_pj)]
 puts [format "reference_energy_pj = %.3f" $energy(reference_energy_pj)]
-puts [format "memory_lsb = %d" [expr {$code($dark_after_full) - $code($dark_after_dark)}]]
+# Memory of the previous code: in cycle 7 the reset array holds the MSB trial and in
+# cycle 8 bit 6, since the MSB is rejected in the dark
+foreach k [list $dark_after_full $dark_after_dark] {
+    foreach cycle {7 8} {
+        set top($k,$cycle) [expr {[dict get $values top_p_${k}_$cycle] - [dict get $values top_n_${k}_$cycle]}]
+    }
+}
+lassign [measure::fit {*}[measure::unsaturated $swings $codes]] gain offset
+puts [format "memory_lsb = %.3f" [measure::memory $top($dark_after_full,7) $top($dark_after_full,8)  $top($dark_after_dark,7) $gain [expr {$swing($dark_after_full) - $swing($dark_after_dark)}]]]
 puts "reversals = [measure::reversals $codes]"
 puts [format "fit_error_lsb = %.4f" [measure::fit_error $swings $codes]]
 puts [format "swing_v = %.4f" [measure::swing $swings $codes]]

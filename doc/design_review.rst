@@ -46,7 +46,8 @@ covers each finding and say whether it exists in the project yet.
        NOR3 pair), with BOT_G and BOT_LATE_G from the drivers as a
        break-before-make pair.
      - channel bench: a dark conversion after a full-scale one against a dark
-       one after a dark one, printed as memory_lsb
+       one after a dark one, compared on the top plates with the MSB on trial
+       and printed as memory_lsb (-0.10 LSB at tt on the schematic)
      - yes; printed, no locked row
    * - R4
      - tt, follower bench: the static run, the pixel state before the first

@@ -124,6 +124,30 @@ test energy-outside {a window past the samples must fail} -body {
     measure::energy {0 1e-6} {1 1} 0 2e-6
 } -returnCodes error -match glob -result {*outside*}
 
+# Memory
+
+test memory-none {equal levels and equal swings give no memory} -body {
+    format %.3f [measure::memory -0.2 -0.075 -0.2 460 0.0]
+} -result {0.000}
+
+test memory-known {a level 2 mV lower after full scale reads about -1 LSB} -body {
+    # 64 units span 0.125 V, so one unit is 1.953 mV
+    format %.3f [measure::memory -0.202 -0.077 -0.200 460 0.0]
+} -result {-1.024}
+
+test memory-sign {a higher level reads positive} -body {
+    format %.3f [measure::memory -0.198 -0.073 -0.200 460 0.0]
+} -result {1.024}
+
+test memory-swing-removed {a level change that the swing explains is no memory} -body {
+    # 1 mV more swing at 512 codes a volt is 0.512 LSB, which the level also shows
+    format %.3f [measure::memory [expr {-0.2 + 0.512 * 0.125 / 64}] [expr {-0.075 + 0.512 * 0.125 / 64}] -0.2 512 0.001]
+} -result {0.000}
+
+test memory-no-step {top plates that did not move must fail} -body {
+    measure::memory -0.2 -0.2 -0.2 460 0.0
+} -returnCodes error -match glob -result {*did not rise*}
+
 # Files
 
 test read-missing {a missing file must fail} -body {

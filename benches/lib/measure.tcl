@@ -197,3 +197,14 @@ proc measure::bisect {low high steps passes} {
     }
     return $high
 }
+
+# Difference of two dark conversions' top-plate levels, in LSB, less what their swings explain
+# Each level is TOPP - TOPN with the MSB on trial; first_next is the first conversion's level
+# one cycle later, with the MSB rejected and bit 6 on trial, 64 units away.
+proc measure::memory {first_msb first_next second_msb gain swing_difference} {
+    set step [expr {($first_next - $first_msb) / 64.0}]
+    if {$step <= 0} {
+        error "the top plates did not rise by 64 units after the MSB was rejected"
+    }
+    return [expr {($first_msb - $second_msb) / $step - $gain * $swing_difference}]
+}

@@ -15,11 +15,28 @@ The column has no current sink. A reset switch grounds the column line, the sele
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from simulations of the schematic (every leaf as transistors, junction areas and estimated wire loads included), made by `signoff run signoff/nerca.toml` on the first cut of the channel. The pixel, switches and comparator are not drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| linearity_typical | at most 1.5 LSB | 0.84 LSB | tt, 1.8 V, 27 C |
+| linearity_corners | at most 2.5 LSB | 1.07 LSB (worst of six points, 0.61 to 1.07) | ff_hot at -40 C |
+| monotonic_corners | no reversal | none | tt, ss_cold and ff_hot, each at -40 and 85 C |
+| swing_slow | at least 0.5 V | 0.56 V | ss_cold, 1.62 V, -40 C |
+| follower_energy_ratio | at most 0.25 | 0.120 (5.7 pJ dynamic, 47.4 pJ static) | tt |
+| ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold |
+| channel_energy | at most 30 pJ | 12.9 pJ (references 0.11 pJ, reported beside it) | tt |
+| pixel_offset | at most 3 mV, 1 sigma | 0.24 mV (worst of the three swings, 30 seeds each) | tt, 0.5 V swing |
+| readout_noise (stretch) | at most 0.5 mV | 0.25 mV at tt, 0.30 mV at ff_hot | .noise estimate, all corners |
+| model_dnl, model_inl, model_agreement | | not built yet | |
+| logic_bench, logic_reset | | not built yet | |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not built yet | |
+
+The channel bench also prints memory_lsb, the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial: -0.10 LSB at tt. The open items, with their reasons, are in `signoff/pending`. One channel point of the ramp takes about 8 CPU-minutes alone and about 16 when all seven points run at once.
 
 ## Using it
 
-You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6 with tcllib, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the 16-step photodiode ramp through the whole channel at the typical corner and print its codes:
 
@@ -35,7 +52,7 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics; nerca_cdac.sch is written by gen_cdac.tcl |
+| xschem/ | leaf schematics; nerca_cdac, nerca_comp and nerca_drivers are written by gen_cdac.tcl, gen_comp.tcl and gen_drivers.tcl with schematic_writer.tcl |
 | spice/ | nerca_channel.spice, the channel above the leaves |
 | rtl/ | the controller and its d_cosim wrapper |
 | benches/ | testbench decks, command benches and their Tcl measurements |

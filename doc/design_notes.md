@@ -36,6 +36,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **A channel point over 13 CPU-minutes.** A 0.5 ns print step in the tran line also capped the time step at 0.5 ns. The deck now uses a 5 ns step, a 50 ns maximum step and saves only the vectors that it measures.
 
+**Still 7.5 CPU-minutes a channel point.** With the step fixed, one point of the ramp takes 7.5 CPU-minutes alone at tt and about twice that with eight points running at once, against 4.5 in the plan. Device evaluation is three quarters of the time, and each conversion needs about 1,900 accepted time points around its edges. Three ways to go faster were tried on the same two-conversion deck and dropped: gear integration (1.7 times slower), `bypass=1` (15% faster, but the floating photodiode node moved by 9 mV) and reltol = 2e-3 (35% faster, but the photodiode node moved by 6 mV). The default trapezoidal settings give the same photodiode levels as reltol = 3e-4 with gear, within 0.2 mV, and codes within one step of that run.
+
 **Only one cell in the command bench's netlist.** signoff gives a command bench only the cells named in its `cell` key, so the channel bench first failed on an unknown subcircuit. The channel and ssf_search benches now name all six leaves.
 
 ## Noise bench
