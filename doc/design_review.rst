@@ -47,7 +47,8 @@ covers each finding and say whether it exists in the project yet.
        break-before-make pair.
      - channel bench: a dark conversion after a full-scale one against a dark
        one after a dark one, compared on the top plates with the MSB on trial
-       and printed as memory_lsb (-0.10 LSB at tt on the schematic)
+       and printed as memory_lsb (-0.10 LSB at tt, within 0.13 LSB at all seven
+       points, on the schematic)
      - yes; printed, no locked row
    * - R4
      - tt, follower bench: the static run, the pixel state before the first
@@ -82,7 +83,8 @@ covers each finding and say whether it exists in the project yet.
      - medium
      - The drawn cells get layout keys in nerca.toml; nerca_core.toml (kind
        analog) holds DRC, LVS, extraction and one short row on the core.
-     - CI wall time printed by .ci/run
+     - CI wall time printed by .ci/run (21 minutes on 8 cores for the first
+       cut on the schematic)
      - partly; the core is not drawn yet
    * - R8
      - tt at -40 C and the other at-temperature points of model_agreement:

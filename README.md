@@ -32,7 +32,7 @@ All figures below come from simulations of the schematic (every leaf as transist
 | logic_bench, logic_reset | | not built yet | |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built yet | |
 
-The channel bench also prints memory_lsb, the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial: -0.10 LSB at tt. The open items, with their reasons, are in `signoff/pending`. One channel point of the ramp takes about 8 CPU-minutes alone and about 16 when all seven points run at once.
+The channel bench also prints memory_lsb, the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial: -0.10 LSB at tt and within 0.13 LSB at every point. The open items, with their reasons, are in `signoff/pending`. One channel point of the ramp takes about 8 CPU-minutes alone and 11 to 14 when all seven points run at once, against 4.5 in the plan. A whole `.ci/run` on 8 cores took 21 minutes.
 
 ## Using it
 
