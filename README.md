@@ -34,6 +34,31 @@ All figures below come from simulations of the schematic (every leaf as transist
 
 The channel bench also prints memory_lsb, the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial: -0.10 LSB at tt and within 0.13 LSB at every point. The open items, with their reasons, are in `signoff/pending`. One channel point of the ramp takes about 8 CPU-minutes alone and 11 to 14 when all seven points run at once, against 4.5 in the plan. A whole `.ci/run` on 8 cores took 21 minutes.
 
+## Channel ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDPIX | supply | the pixel follower's drain, at VDD |
+| VPIX | reference | pixel reset level, 1.3 V |
+| VREFP, VREFN | reference | array levels, 0.5 V and 0 V |
+| VCM | reference | top-plate level while sampling, 1.45 V |
+| PD | analog | photodiode node, the follower's gate |
+| COL | analog | column line |
+| col_rst, sel, pix_rst, samp_p, samp_n, bot_p, bot_n, dac7 to dac0, cmp_clk | in | controller outputs at logic levels |
+| cmp_out | out | comparator decision, high when TOPP is above TOPN |
+
+## Changes from the plan
+
+The first cut keeps the plan's levels, sequence and block split. These choices differ from it, each for the reason given.
+
+- VDDPIX and COL are ports of nerca_channel. VDDPIX lets the follower bench measure the follower's own energy, and COL takes the static follower's bench sink and probes.
+- The top-plate attenuation is 0.976 at tt, not 0.87, because the kit's MIM model carries no plate parasitic and the top plate sees only a 15 fF wire estimate, the sampler and the comparator.
+- The COL switches are 0.35 um long. The low-threshold NMOS has its highest threshold at minimum length, and at 0.15 um the switch had less than the 0.15 V of overdrive that the level table asks for at ss_cold.
+- Each capacitor's decode is an inverter and a cross-coupled NOR3 pair, so its VREFP and VREFN switches never conduct together.
+- The drivers make BOT_G and BOT_LATE_G as the AND and the OR of bot and a copy delayed by about 4 ns, so the bottom plates leave the column at least 2 ns after the sampler opens. SEL_G rises about 4 ns late, through a NAND, so the column reset is off first. Both delays are the same in both samples.
+- The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
+
 ## Using it
 
 You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
