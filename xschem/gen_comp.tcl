@@ -45,7 +45,8 @@ schematic::section "regeneration"
 schematic::mosfet nfet_01v8_lvt M3 $cross_nmos_width $cross_nmos_length 1 LP LN FP VSS \
     "low Vt keeps the pair\nsaturated at 1.35 V, 1.62 V"
 schematic::mosfet nfet_01v8_lvt M4 $cross_nmos_width $cross_nmos_length 1 LN LP FN VSS ""
-schematic::mosfet pfet_01v8 M5 $cross_pmos_width $cross_pmos_length 1 LP LN VDD VDD ""
+schematic::mosfet pfet_01v8 M5 $cross_pmos_width $cross_pmos_length 1 LP LN VDD VDD \
+    "small PMOS pair keeps LP and LN light\nand only restores the rails\nafter the NMOS pair decides"
 schematic::mosfet pfet_01v8 M6 $cross_pmos_width $cross_pmos_length 1 LN LP VDD VDD ""
 
 # Precharge every internal node while CLK is low
@@ -71,7 +72,8 @@ schematic::mosfet nfet_01v8 M14 $buffer_nmos_width 0.15 1 RESET LN VSS VSS ""
 
 # Hold OUT through the next precharge
 schematic::section "SR latch"
-schematic::mosfet pfet_01v8 M15 $latch_pmos_width 0.15 1 N1 RESET VDD VDD ""
+schematic::mosfet pfet_01v8 M15 $latch_pmos_width 0.15 1 N1 RESET VDD VDD \
+    "near-minimum NOR latch, it drives\nonly OUT and its 10 fF of wire"
 schematic::mosfet pfet_01v8 M16 $latch_pmos_width 0.15 1 OUT QB N1 VDD ""
 schematic::mosfet nfet_01v8 M17 $latch_nmos_width 0.15 1 OUT RESET VSS VSS ""
 schematic::mosfet nfet_01v8 M18 $latch_skew_width 0.15 1 OUT QB VSS VSS \

@@ -165,6 +165,9 @@ C {devices/lab_pin.sym} 940 320 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 900 350 0 0 {name=l36 lab=LN}
 C {devices/lab_pin.sym} 940 380 0 1 {name=l37 lab=LP}
 C {devices/lab_pin.sym} 940 350 0 1 {name=l38 lab=VDD}
+T {small PMOS pair keeps LP and LN light
+and only restores the rails
+after the NMOS pair decides} 860 400 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 350 0 0 {name=M6
 W=1
 L=0.15
@@ -362,6 +365,8 @@ C {devices/lab_pin.sym} 420 1320 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l80 lab=RESET}
 C {devices/lab_pin.sym} 420 1380 0 1 {name=l81 lab=N1}
 C {devices/lab_pin.sym} 420 1350 0 1 {name=l82 lab=VDD}
+T {near-minimum NOR latch, it drives
+only OUT and its 10 fF of wire} 340 1400 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 660 1350 0 0 {name=M16
 W=0.84
 L=0.15

@@ -40,6 +40,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Only one cell in the command bench's netlist.** signoff gives a command bench only the cells named in its `cell` key, so the channel bench first failed on an unknown subcircuit. The channel and ssf_search benches now name all six leaves.
 
+**Memory read as a whole code.** The first R3 figure was the difference of two dark codes, and it read -1. The 8-code pedestal puts a dark input on the decision level of bit 3, so 0.4 mV of difference in the sampled swings flipped one code, and a code difference cannot resolve 0.5 LSB. The bench now compares the two dark conversions' top plates with the MSB on trial, scales them by the 64-unit step to the next trial and removes what the swings explain. It reads -0.10 LSB at tt.
+
+## Follower benches
+
+**Planted fault not caught.** The first static follower was a second nerca_channel with its column reset held off. The planted fault rewires the column reset inside nerca_channel, so it reached the static copy too, and both energies rose together (100 pJ and 693 pJ, ratio 0.145, still under 0.25). The static follower is now built from the channel's leaves on the same load, with the column reset's gate tied low, and the fault gives a ratio of 2.12.
+
+**Static bias below the least.** benches/ssf_bias.sp first held 3.4 uA, the plan's estimate, and ssf_search found 3.56 uA as the least bias that settles at ss_cold, so bias_excess_pct read -4.6%. The file now holds 3.64 uA, 2.1% above the least.
+
 ## Noise bench
 
 **Sampler noise of 0.44 mV.** The first sampler estimate integrated the noise of the full array, bottom-plate switches included, up to 100 GHz. By equipartition that gives kT/C of the top plate's small capacitance to ground, not of the array. The estimate now lumps the 256 units into one kit MIM with its bottom plate at AC ground and reads 0.10 mV referred to the photodiode.
