@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {StrongARM comparator with SR latch} 0 -160 0 0 0.4 0.4 {}
-T {Written by gen_comp.tcl (make xschem/nerca_comp.sch). Edit the generator, not this file.} 0 -110 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} 0 30 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} 0 60 0 0 {name=p3 lab=CLK}
@@ -496,53 +495,3 @@ C {devices/lab_pin.sym} 680 1510 0 1 {name=l107 lab=QB}
 C {devices/lab_pin.sym} 640 1540 0 0 {name=l108 lab=OUT}
 C {devices/lab_pin.sym} 680 1570 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 680 1540 0 1 {name=l110 lab=VSS}
-T {wire estimates} 360 1710 0 0 0.4 0.4 {}
-C {devices/capa.sym} 400 1790 0 0 {name=CWTAIL
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 400 1760 0 1 {name=l111 lab=TAIL}
-C {devices/lab_pin.sym} 400 1820 0 1 {name=l112 lab=VSS}
-T {wire estimate} 340 1840 0 0 0.18 0.18 {}
-C {devices/capa.sym} 660 1790 0 0 {name=CWFP
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 660 1760 0 1 {name=l113 lab=FP}
-C {devices/lab_pin.sym} 660 1820 0 1 {name=l114 lab=VSS}
-T {wire estimate} 600 1840 0 0 0.18 0.18 {}
-C {devices/capa.sym} 920 1790 0 0 {name=CWFN
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 920 1760 0 1 {name=l115 lab=FN}
-C {devices/lab_pin.sym} 920 1820 0 1 {name=l116 lab=VSS}
-T {wire estimate} 860 1840 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1180 1790 0 0 {name=CWLP
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1180 1760 0 1 {name=l117 lab=LP}
-C {devices/lab_pin.sym} 1180 1820 0 1 {name=l118 lab=VSS}
-T {wire estimate} 1120 1840 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1440 1790 0 0 {name=CWLN
-m=1
-value=2f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1440 1760 0 1 {name=l119 lab=LN}
-C {devices/lab_pin.sym} 1440 1820 0 1 {name=l120 lab=VSS}
-T {wire estimate} 1380 1840 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1700 1790 0 0 {name=CWOUT
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {devices/lab_pin.sym} 1700 1760 0 1 {name=l121 lab=OUT}
-C {devices/lab_pin.sym} 1700 1820 0 1 {name=l122 lab=VSS}
-T {wire estimate
-to the controller} 1640 1840 0 0 0.18 0.18 {}

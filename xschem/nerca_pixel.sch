@@ -11,7 +11,6 @@ T {MSF: L 0.5 u for matching and a flatter body-effect curve;
 W 2 u charges 2.2 pF by 0.8 V in 0.5 us at ss_cold} 360 -140 0 0 0.2 0.2 {}
 T {MSEL: sized like MSF so its threshold does not
 clip the dark end at ss_cold (review finding R6)} 360 -10 0 0 0.2 0.2 {}
-T {wire estimates} 520 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MRST W=0.55 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l1 lab=VPIX}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=RST_GB}
@@ -27,12 +26,6 @@ C {lab_pin.sym} 320 -10 0 1 {name=l9 lab=SF}
 C {lab_pin.sym} 280 20 0 0 {name=l10 lab=SEL_G}
 C {lab_pin.sym} 320 50 0 1 {name=l11 lab=COL}
 C {lab_pin.sym} 320 20 0 1 {name=l12 lab=VSS}
-C {capa.sym} 560 -180 0 0 {name=CWPD m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 560 -210 0 1 {name=l13 lab=PD}
-C {lab_pin.sym} 560 -150 0 1 {name=l14 lab=VSS}
-C {capa.sym} 660 -180 0 0 {name=CWSF m=1 value=0.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 660 -210 0 1 {name=l15 lab=SF}
-C {lab_pin.sym} 660 -150 0 1 {name=l16 lab=VSS}
 C {iopin.sym} -100 -300 0 1 {name=p1 lab=VDDPIX}
 C {iopin.sym} -100 -270 0 1 {name=p2 lab=VPIX}
 C {iopin.sym} -100 -240 0 1 {name=p3 lab=PD}
