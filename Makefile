@@ -8,7 +8,7 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists rtl test unit ramp blocks clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # netlist each leaf as a subcircuit
 # xschem needs a ~/.xschem folder and an undo store in memory to run many at once
@@ -23,6 +23,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 # unit tests, then the whole sign-off
 test: all unit
+	signoff run signoff/nerca_core.toml
 	signoff run signoff/nerca.toml
 
 unit:
@@ -30,7 +31,7 @@ unit:
 
 # the 16-step ramp at the typical corner
 ramp: all
-	signoff sim signoff/nerca.toml channel --corner tt --at temp=27
+	tclsh benches/ramp.tcl
 
 # block design runs at every corner, outside the sign-off
 BLOCK_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start comp_noise comp_energy comp_offset drivers_timing drivers_energy

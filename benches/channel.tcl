@@ -133,3 +133,4 @@ puts [format "memory_lsb = %.3f" [measure::memory $top($dark_after_full,7) $top(
 puts "reversals = [measure::reversals $codes]"
 puts [format "fit_error_lsb = %.4f" [measure::fit_error $swings $codes]]
 puts [format "swing_v = %.4f" [measure::swing $swings $codes]]
+puts [format "swing_fit_v = %.4f" [measure::fit_swing $swings $codes]]

@@ -6,8 +6,8 @@ NERCA readout noise, three .noise estimates
 
 * levels and the estimate's constants
 .param follower_current=0.15u
-.param interval=2u
-.param attenuation=0.976
+.csparam interval=2e-6
+.csparam attenuation=0.976
 .param cm=1.0
 
 vvdd vdd 0 {vdd}
@@ -58,7 +58,7 @@ set gain = "$&transfer_function"
 * follower noise through double sampling, 2 sin(pi f T) between the samples
 noise v(col) vpd dec 20 1k 10g
 setplot noise1
-let shaped = onoise_spectrum^2 * 4 * sin(pi * frequency * 2e-6)^2
+let shaped = onoise_spectrum^2 * 4 * sin(pi * frequency * interval)^2
 let follower_total = integ(shaped)
 let follower_mv = sqrt(follower_total[length(follower_total) - 1]) / $gain * 1000
 set follower = "$&follower_mv"
@@ -67,7 +67,7 @@ set follower = "$&follower_mv"
 noise v(top_sampled) vvcm dec 20 1k 100g
 setplot noise3
 let sampler_total = integ(onoise_spectrum^2)
-let sampler_mv = sqrt(2 * sampler_total[length(sampler_total) - 1]) / (0.976 * $gain) * 1000
+let sampler_mv = sqrt(2 * sampler_total[length(sampler_total) - 1]) / (attenuation * $gain) * 1000
 set sampler = "$&sampler_mv"
 
 * comparator integration time from the clocked copy, then its windowed input noise
@@ -82,7 +82,7 @@ setplot noise5
 let x = pi * frequency * $window_time
 let window = (sin(x) / x)^2
 let comparator_total = integ(inoise_spectrum^2 * window)
-let comparator_mv = sqrt(comparator_total[length(comparator_total) - 1]) / (0.976 * $gain) * 1000
+let comparator_mv = sqrt(comparator_total[length(comparator_total) - 1]) / (attenuation * $gain) * 1000
 set comparator = "$&comparator_mv"
 
 * sum of the three terms, referred to the photodiode

@@ -14,3 +14,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	  </dev/null >../$*.log 2>&1
 	@test -s $(BUILD)/layout/$*/$*.gds || { tail -n 20 $(BUILD)/layout/$*.log; echo "magic wrote no $*.gds"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
+
+# Layout pictures
+
+.PHONY: pictures
+
+pictures: $(addprefix doc/,$(addsuffix .png,$(LAYOUT_CELLS)))
+
+# plot through an X display, because Magic's null display has no layer colours
+doc/%.png: $(BUILD)/layout/%.gds layout/picture.tcl
+	@mkdir -p $(BUILD)/pictures
+	cd $(BUILD)/pictures && PICTURE_CELL=$* PICTURE_GDS=$(abspath $<) PICTURE_PNM=$*.pnm \
+	  xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) $(abspath layout/picture.tcl) \
+	  </dev/null >$*.log 2>&1
+	@test -s $(BUILD)/pictures/$*.pnm || { tail -n 20 $(BUILD)/pictures/$*.log; echo "magic plotted no $*.pnm"; exit 1; }
+	printf 'Comment\nLayout of $* drawn by layout/$*.tcl, plotted by make pictures\n' >$(BUILD)/pictures/$*.text
+	pnmtopng -compression 9 -text $(BUILD)/pictures/$*.text $(BUILD)/pictures/$*.pnm >$@

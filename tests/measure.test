@@ -100,6 +100,25 @@ test swing-too-few-steps {fewer than eight unsaturated steps must fail} -body {
     measure::swing {0 0.1 0.2 0.3 0.4} {8 60 120 180 255}
 } -returnCodes error -match glob -result {*only 4 steps*}
 
+test fit-swing-ideal {the fit of gain 400 and offset 8 reaches 255 at 0.6175 V} -body {
+    set rows [measure::read_columns [file join $cases ramp_ideal.txt] 2]
+    format %.4f [measure::fit_swing [column $rows 0] [column $rows 1]]
+} -result 0.6175
+
+test fit-swing-double-gain {twice the gain halves the swing} -body {
+    set xs {0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2}
+    set codes [lmap x $xs {expr {int(round(8 + 800 * $x))}}]
+    format %.5f [measure::fit_swing $xs $codes]
+} -result 0.30875
+
+test fit-swing-falling {a falling transfer has no full-scale swing} -body {
+    measure::fit_swing {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7} {200 180 160 140 120 100 80 60}
+} -returnCodes error -match glob -result {*does not rise*}
+
+test fit-swing-garbled {a code that is no number must fail} -body {
+    measure::fit_swing {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7} {8 48 88 x 168 208 248 255}
+} -returnCodes error -match glob -result {*not a code*}
+
 # Energy
 
 test energy-square {2 mW for 2 us is 4 nJ} -body {

@@ -127,6 +127,17 @@ proc measure::swing {xs codes} {
     return [lindex $keptx end]
 }
 
+# Input at which the gain-and-offset fit of the unsaturated steps reaches full scale
+proc measure::fit_swing {xs codes} {
+    variable full_code
+    lassign [unsaturated $xs $codes] keptx keptc
+    lassign [fit $keptx $keptc] gain offset
+    if {$gain <= 0} {
+        error "the fitted transfer does not rise"
+    }
+    return [expr {($full_code - $offset) / $gain}]
+}
+
 # Integrate power over a window by the trapezoid rule
 proc measure::energy {times powers start stop} {
     if {[llength $times] != [llength $powers] || [llength $times] < 2} {
