@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := nerca_pixel nerca_colline nerca_switches nerca_cdac nerca_comp nerca_drivers
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl test unit ramp blocks clean
+.PHONY: all netlists rtl test unit ramp blocks crossed clean
 
 all: netlists rtl layout
 
@@ -37,6 +37,17 @@ ramp: all
 BLOCK_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start comp_noise comp_energy comp_offset drivers_timing drivers_energy
 blocks: netlists
 	@for bench in $(BLOCK_BENCHES); do signoff sim benches/blocks.toml $$bench || exit 1; done
+
+# each block's shortest bench once at the crossed corners, outside the sign-off
+CROSSED_CORNERS := ss_cold_low_rc ss_cold_high_vdd ff_hot_low_vdd ff_hot_low_vdd_high_rc sf_cold_low_vdd fs_cold_low_vdd ss_hot_low_vdd
+CROSSED_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start drivers_timing follower
+crossed: netlists rtl
+	@mkdir -p $(BUILD)/crossed
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  echo "crossed: $$bench at $$corner"; \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner >$(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
+	  grep -E '^(row|$$bench )' $(BUILD)/crossed/$$bench.$$corner.log; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)
