@@ -42,6 +42,14 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Memory read as a whole code.** The first R3 figure was the difference of two dark codes, and it read -1. The 8-code pedestal puts a dark input on the decision level of bit 3, so 0.4 mV of difference in the sampled swings flipped one code, and a code difference cannot resolve 0.5 LSB. The bench now compares the two dark conversions' top plates with the MSB on trial, scales them by the 64-unit step to the next trial and removes what the swings explain. It reads -0.10 LSB at tt.
 
+## Offset benches
+
+**Offset carrying the MSB's capacitor mismatch.** The first pixel-path offset was TOPP - TOPN at the comparator input with the MSB on trial, so it held the MSB group's mismatch and was not referred to the pixel. The offset bench now drives the channel's control lines for one conversion with the N array on code 8, so both arrays put their 8-unit capacitor on VREFP. It reads the top plates 250 ns after the reset sample, where the first decision falls, and refers their difference to the photodiode with the gain from a second run of the same mismatch draw 50 mV away.
+
+**Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The fix is in the drivers, which now let SEL_G fall only after the sampler has opened.
+
+**Vectors of the first run lost after a reset.** In the offset benches, `reset` and a second `tran` start a new plot, so the first run's measures were no longer found. The benches name them by plot (`tran1.top_difference`). `alterparam exposure={probe}` failed too, because the deck defines probe after exposure. probe is now a `.csparam` and is passed by value.
+
 ## Follower benches
 
 **Planted fault not caught.** The first static follower was a second nerca_channel with its column reset held off. The planted fault rewires the column reset inside nerca_channel, so it reached the static copy too, and both energies rose together (100 pJ and 693 pJ, ratio 0.145, still under 0.25). The static follower is now built from the channel's leaves on the same load, with the column reset's gate tied low, and the fault gives a ratio of 2.12.
@@ -51,6 +59,18 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Noise bench
 
 **Sampler noise of 0.44 mV.** The first sampler estimate integrated the noise of the full array, bottom-plate switches included, up to 100 GHz. By equipartition that gives kT/C of the top plate's small capacitance to ground, not of the array. The estimate now lumps the 256 units into one kit MIM with its bottom plate at AC ground and reads 0.10 mV referred to the photodiode.
+
+## Layout
+
+**First generated device missing.** LVS found one nfet_01v8_lvt in the pixel where the schematic has two. Magic's generator places no instance before a box has been drawn, and says nothing. Each script draws a box before its first device.
+
+**Second sampler missing.** LVS found one pfet_01v8 in the switches where the schematic has two. Asked a second time for the same sizes, the generator places nothing. MSN is placed as the mirror image of MSP's own generated cell, which also makes the two samplers exact mirror images.
+
+**Contact spacing in the pixel.** Magic's full rules found the VDDPIX well tap 0.185 um from the follower's gate contact (licon.14, 0.19 um) and MSEL's lower gate contact 0.185 um from the substrate tap (licon.9 and psdm.5a, 0.235 um). The devices above the tap moved up by 0.05 um and the well tap by 0.01 um.
+
+**Ports on generated metal.** LVS refused the COL and COL_RST_G labels of the switches, because they sat on the generator's metal and not on shapes of the top cell, and the reset gate pad was under met1.6's least area. Top-cell metal1 now covers the reset drain and a wider gate pad, and the labels sit on it.
+
+**Blank layout pictures.** `plot pnm` under Magic's null display drew only a few contact cuts, because the null display loads no layer colours. `make pictures` runs Magic with its X display under xvfb-run.
 
 ## Controller
 
