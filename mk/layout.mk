@@ -21,10 +21,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 pictures: $(addprefix doc/,$(addsuffix .png,$(LAYOUT_CELLS)))
 
+# the pixel is a narrow column cell
+PICTURE_WIDTH_nerca_pixel := 160
+
 # plot through an X display, because Magic's null display has no layer colours
 doc/%.png: $(BUILD)/layout/%.gds layout/picture.tcl
 	@mkdir -p $(BUILD)/pictures
-	cd $(BUILD)/pictures && PICTURE_CELL=$* PICTURE_GDS=$(abspath $<) PICTURE_PNM=$*.pnm \
+	cd $(BUILD)/pictures && PICTURE_CELL=$* PICTURE_GDS=$(abspath $<) PICTURE_PNM=$*.pnm PICTURE_WIDTH=$(or $(PICTURE_WIDTH_$*),600) \
 	  xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) $(abspath layout/picture.tcl) \
 	  </dev/null >$*.log 2>&1
 	@test -s $(BUILD)/pictures/$*.pnm || { tail -n 20 $(BUILD)/pictures/$*.log; echo "magic plotted no $*.pnm"; exit 1; }

@@ -106,7 +106,8 @@ C {devices/lab_pin.sym} 1420 100 0 0 {name=l24 lab=CLK}
 C {devices/lab_pin.sym} 1460 130 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 1460 100 0 1 {name=l26 lab=VSS}
 T {long tail limits the current
-34 ns decision at ss_cold, 0.7 V} 1380 150 0 0 0.18 0.18 {}
+31 ns decision at ss_cold, 0.7 V,
+37 ns drawn} 1380 150 0 0 0.18 0.18 {}
 T {regeneration} 360 270 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 350 0 0 {name=M3
 W=1
