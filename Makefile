@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := nerca_pixel nerca_colline nerca_switches nerca_cdac nerca_comp nerca_drivers
+CELLS := nerca_pixel nerca_colline nerca_switches nerca_cdac nerca_hold nerca_comp nerca_drivers
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists rtl test unit ramp blocks clean

@@ -43,7 +43,7 @@ Rd7n d7ns d7n {rdrive}
 * channel blocks, ammeter on the N array's column port
 Xline col 0 nerca_colline
 Xsw col topp topn vcm col_rst_g samp_p_gb samp_n_gb vdd 0 nerca_switches
-Xp topp col vrefp vrefn bot_p_g bot_late_p_g 0 0 0 0 vdd 0 0 0 vdd 0 nerca_cdac
+Xp topp col vrefp vrefn bot_p_g bot_late_p_g vdd 0 nerca_hold
 Vcoln col coln 0
 Xn topn coln vrefp vrefn bot_n_g bot_late_n_g d7n 0 0 0 0 0 0 0 vdd 0 nerca_cdac
 

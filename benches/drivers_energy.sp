@@ -13,15 +13,6 @@ Vpr pr_s 0 PWL(0 0 {2.5*tc} 0 {2.5*tc+1n} {vdd} {4*tc} {vdd} {4*tc+1n} 0)
 Vsp sp_s 0 PWL(0 0 1n {vdd} {2*tc} {vdd} {2*tc+1n} 0)
 Vsn sn_s 0 PWL(0 0 {4*tc} 0 {4*tc+1n} {vdd} {6*tc} {vdd} {6*tc+1n} 0)
 Vclk ck_s 0 PULSE(0 {vdd} {6.5*tc} 1n 1n {tc/2-1n} {tc} 8)
-* every code line set at its trial and cleared at the end, two edges each
-Vd7 d7_s 0 PWL(0 0 {6*tc} 0 {6*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd6 d6_s 0 PWL(0 0 {7*tc} 0 {7*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd5 d5_s 0 PWL(0 0 {8*tc} 0 {8*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd4 d4_s 0 PWL(0 0 {9*tc} 0 {9*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd3 d3_s 0 PWL(0 0 {10*tc} 0 {10*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd2 d2_s 0 PWL(0 0 {11*tc} 0 {11*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd1 d1_s 0 PWL(0 0 {12*tc} 0 {12*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
-Vd0 d0_s 0 PWL(0 0 {13*tc} 0 {13*tc+1n} {vdd} {13.9*tc} {vdd} {13.9*tc+1n} 0)
 Rcr cr_s cr 1k
 Rsel sel_s sel 1k
 Rpr pr_s pr 1k
@@ -30,18 +21,10 @@ Rbp sp_s bp 1k
 Rsn sn_s sn 1k
 Rbn sn_s bn 1k
 Rclk ck_s ck 1k
-Rd7 d7_s a7 1k
-Rd6 d6_s a6 1k
-Rd5 d5_s a5 1k
-Rd4 d4_s a4 1k
-Rd3 d3_s a3 1k
-Rd2 d2_s a2 1k
-Rd1 d1_s a1 1k
-Rd0 d0_s a0 1k
 
-Xdut cr sel pr sp sn bp bn ck a7 a6 a5 a4 a3 a2 a1 a0
+Xdut cr sel pr sp sn bp bn ck
 + col_rst_g sel_g rst_gb samp_p_gb samp_n_gb bot_p_g bot_late_p_g bot_n_g bot_late_n_g cmp_clk_g
-+ d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 nerca_drivers
++ vdd 0 nerca_drivers
 
 * gate loads: column reset, pixel select (kit device), pixel reset, samplers
 Ccr col_rst_g 0 5f
@@ -49,23 +32,15 @@ Xsel 0 sel_g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4
 Cpr rst_gb 0 5f
 Csp samp_p_gb 0 10f
 Csn samp_n_gb 0 10f
-* nine column switches and nine decodes an array
+* nine column switches an array, the held array's reference gate and the searched array's nine decodes
 Cbp bot_p_g 0 30f
 Cbn bot_n_g 0 30f
-Clp bot_late_p_g 0 20f
+Clp bot_late_p_g 0 3f
 Cln bot_late_n_g 0 20f
-* comparator clock and the N array's decodes
+* comparator clock
 Xcmp inp inn cmp_clk_g cmp_out vddc 0 nerca_comp
 Vinp inp 0 1.0
 Vinn inn 0 1.0
-Cd7 d7 0 5f
-Cd6 d6 0 5f
-Cd5 d5 0 5f
-Cd4 d4 0 5f
-Cd3 d3 0 5f
-Cd2 d2 0 5f
-Cd1 d1 0 5f
-Cd0 d0 0 5f
 
 .control
 set num_threads=1

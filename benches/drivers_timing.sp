@@ -11,7 +11,6 @@ Vpr pr_s 0 PWL(0 0 220n 0 221n {vdd} 260n {vdd} 261n 0)
 Vsp sp_s 0 PWL(0 0 20n 0 21n {vdd} 180n {vdd} 181n 0)
 Vsn sn_s 0 PWL(0 0 300n 0 301n {vdd} 460n {vdd} 461n 0)
 Vclk ck_s 0 PWL(0 0 500n 0 501n {vdd} 520n {vdd} 521n 0 540n 0 541n {vdd} 560n {vdd} 561n 0)
-Vdac dac_s 0 PWL(0 0 500n 0 501n {vdd} 560n {vdd} 561n 0)
 Rcr cr_s cr 1k
 Rsel sel_s sel 1k
 Rpr pr_s pr 1k
@@ -20,11 +19,10 @@ Rbp sp_s bp 1k
 Rsn sn_s sn 1k
 Rbn sn_s bn 1k
 Rclk ck_s ck 1k
-Rdac dac_s dac 1k
 
-Xdut cr sel pr sp sn bp bn ck dac 0 0 0 0 0 0 0
+Xdut cr sel pr sp sn bp bn ck
 + col_rst_g sel_g rst_gb samp_p_gb samp_n_gb bot_p_g bot_late_p_g bot_n_g bot_late_n_g cmp_clk_g
-+ d7 d6 d5 d4 d3 d2 d1 d0 vdd 0 nerca_drivers
++ vdd 0 nerca_drivers
 
 * gate loads: column reset, pixel select (kit device), pixel reset, samplers
 Ccr col_rst_g 0 5f
@@ -32,23 +30,15 @@ Xsel 0 sel_g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4
 Cpr rst_gb 0 5f
 Csp samp_p_gb 0 10f
 Csn samp_n_gb 0 10f
-* nine column switches and nine decodes an array
+* nine column switches an array, the held array's reference gate and the searched array's nine decodes
 Cbp bot_p_g 0 30f
 Cbn bot_n_g 0 30f
-Clp bot_late_p_g 0 20f
+Clp bot_late_p_g 0 3f
 Cln bot_late_n_g 0 20f
-* comparator clock and the N array's decodes
+* comparator clock
 Xcmp inp inn cmp_clk_g cmp_out vddc 0 nerca_comp
 Vinp inp 0 1.0
 Vinn inn 0 1.0
-Cd7 d7 0 5f
-Cd6 d6 0 5f
-Cd5 d5 0 5f
-Cd4 d4 0 5f
-Cd3 d3 0 5f
-Cd2 d2 0 5f
-Cd1 d1 0 5f
-Cd0 d0 0 5f
 
 .control
 set num_threads=1
@@ -68,7 +58,6 @@ meas tran bot_fall TRIG v(bp) VAL=$&vh FALL=1 TARG v(bot_p_g) VAL=$&vh FALL=1
 meas tran late_rise TRIG v(bp) VAL=$&vh RISE=1 TARG v(bot_late_p_g) VAL=$&vh RISE=1
 meas tran late_fall TRIG v(bp) VAL=$&vh FALL=1 TARG v(bot_late_p_g) VAL=$&vh FALL=1
 meas tran clk_rise TRIG v(ck) VAL=$&vh RISE=1 TARG v(cmp_clk_g) VAL=$&vh RISE=1
-meas tran dac_rise TRIG v(dac) VAL=$&vh RISE=1 TARG v(d7) VAL=$&vh RISE=1
 
 * sampler edge, 10 % to 90 %
 meas tran samp_edge TRIG v(samp_p_gb) VAL=$&vl RISE=1 TARG v(samp_p_gb) VAL=$&vu RISE=1
@@ -101,9 +90,8 @@ let late_rise_ns = late_rise * ns
 let late_fall_ns = late_fall * ns
 let clk_rise_ns = clk_rise * ns
 let clk_edge_ns = clk_edge * ns
-let dac_rise_ns = dac_rise * ns
 print sel_gap_ns samp_gap_ns bot_on_gap_ns bot_off_gap_ns
 print col_rst_fall_ns sel_rise_ns sel_fall_ns rst_fall_ns samp_rise_ns samp_edge_ns
-print bot_rise_ns bot_fall_ns late_rise_ns late_fall_ns clk_rise_ns clk_edge_ns dac_rise_ns
+print bot_rise_ns bot_fall_ns late_rise_ns late_fall_ns clk_rise_ns clk_edge_ns
 .endc
 .end

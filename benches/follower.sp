@@ -37,17 +37,16 @@ xphotodiode_dynamic pd_dynamic 0 bench_photodiode
 rsel_static vdd sel_static 1k
 rcol_rst_static col_rst_static 0 1k
 xdrivers_static col_rst_static sel_static pix_rst samp_p samp_n bot_p bot_n cmp_clk
-+ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + unused_col_rst_g static_sel_g static_rst_gb static_samp_p_gb static_samp_n_gb
 + static_bot_p_g static_bot_late_p_g static_bot_n_g static_bot_late_n_g static_cmp_clk_g
-+ static_d7 static_d6 static_d5 static_d4 static_d3 static_d2 static_d1 static_d0 vdd 0 nerca_drivers
++ vdd 0 nerca_drivers
 xpixel_static vddpix_static vpix pd_static col_static static_rst_gb static_sel_g 0 nerca_pixel
 xline_static col_static 0 nerca_colline
 xswitches_static col_static topp_static topn_static vcm 0 static_samp_p_gb static_samp_n_gb vdd 0 nerca_switches
 xcdacp_static topp_static col_static vrefp vrefn static_bot_p_g static_bot_late_p_g
-+ 0 0 0 0 vdd 0 0 0 vdd 0 nerca_cdac
++ vdd 0 nerca_hold
 xcdacn_static topn_static col_static vrefp vrefn static_bot_n_g static_bot_late_n_g
-+ static_d7 static_d6 static_d5 static_d4 static_d3 static_d2 static_d1 static_d0 vdd 0 nerca_cdac
++ dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vdd 0 nerca_cdac
 xcomp_static topp_static topn_static static_cmp_clk_g cmp_out_static vdd 0 nerca_comp
 ccmp_out_static cmp_out_static 0 5f
 xphotodiode_static pd_static 0 bench_photodiode

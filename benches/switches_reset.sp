@@ -28,7 +28,7 @@ Rlow lows low {rdrive}
 * line, switches and both arrays
 Xline col 0 nerca_colline
 Xsw col topp topn vcm col_rst_g high low vdd 0 nerca_switches
-Xp topp col vrefp vrefn low low 0 0 0 0 vdd 0 0 0 vdd 0 nerca_cdac
+Xp topp col vrefp vrefn low low vdd 0 nerca_hold
 Xn topn col vrefp vrefn high high vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 nerca_cdac
 
 * comparator input estimate

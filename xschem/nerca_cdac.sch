@@ -61,19 +61,19 @@ C {lab_pin.sym} 460 -30 0 1 {name=l19 lab=VREFP}
 C {lab_pin.sym} 460 -60 0 1 {name=l20 lab=VSS}
 T {W 0.64 u: 1 ns with 64 units} 520 -70 0 0 0.18 0.18 {}
 T {Capacitors 5 to 0, 32 to 1 units} 800 -290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -200 0 0 {name=MCOL[5:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -200 0 0 {name=M5COL,M4COL,M3COL,M2COL,M1COL,M0COL W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -230 0 1 {name=l21 lab=B5,B4,B3,B2,B1,B0}
 C {lab_pin.sym} 820 -200 0 0 {name=l22 lab=BOT_G}
 C {lab_pin.sym} 860 -170 0 1 {name=l23 lab=COL}
 C {lab_pin.sym} 860 -200 0 1 {name=l24 lab=VSS}
 T {W 0.42 u, minimum: 2 ns or less} 920 -210 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -60 0 0 {name=MREFP[5:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -60 0 0 {name=M5REFP,M4REFP,M3REFP,M2REFP,M1REFP,M0REFP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 -90 0 1 {name=l25 lab=B5,B4,B3,B2,B1,B0}
 C {lab_pin.sym} 820 -60 0 0 {name=l26 lab=G5P,G4P,G3P,G2P,G1P,G0P}
 C {lab_pin.sym} 860 -30 0 1 {name=l27 lab=VREFP}
 C {lab_pin.sym} 860 -60 0 1 {name=l28 lab=VSS}
 T {W 0.42 u, minimum: 1 ns or less} 920 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 80 0 0 {name=MREFN[6:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 80 0 0 {name=M6REFN,M5REFN,M4REFN,M3REFN,M2REFN,M1REFN,M0REFN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 50 0 1 {name=l29 lab=B6,B5,B4,B3,B2,B1,B0}
 C {lab_pin.sym} 820 80 0 0 {name=l30 lab=G6N,G5N,G4N,G3N,G2N,G1N,G0N}
 C {lab_pin.sym} 860 110 0 1 {name=l31 lab=VREFN}
@@ -94,9 +94,10 @@ C {lab_pin.sym} 1360 80 0 1 {name=l40 lab=VSS}
 T {minimum; the dummy never goes to VREFP} 1420 70 0 0 0.18 0.18 {}
 T {Decode, one a capacitor} 0 220 0 0 0.3 0.3 {}
 T {Each instance below is a vector over capacitors 7 to 0. The cross-coupled NOR3 pair keeps the VREFP
-and VREFN switches from conducting together, and BOT_LATE_G opens both. Gate devices are at minimum
-size, because a switch gate is a few fF. The series PMOS are three times the NMOS width.} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 420 0 0 {name=MINVP[7:0] W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+and VREFN switches from conducting together, and BOT_LATE_G opens both. Gate devices are near minimum
+size, because a switch gate is a few fF. The series PMOS are three times the NMOS width. Every PMOS is
+L 0.2 u, because at 0.15 u the kit PMOS leaks about 50 nA/u at ff_hot and 85 C.} 0 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 420 0 0 {name=MINVP[7:0] W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 390 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 20 420 0 0 {name=l42 lab=D7,D6,D5,D4,D3,D2,D1,D0}
 C {lab_pin.sym} 60 450 0 1 {name=l43 lab=D7B,D6B,D5B,D4B,D3B,D2B,D1B,D0B}
@@ -108,17 +109,17 @@ C {lab_pin.sym} 60 570 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 60 540 0 1 {name=l48 lab=VSS}
 T {inverter, PMOS twice the NMOS} -20 600 0 0 0.18 0.18 {}
 T {G7P to G0P: D and not BOT_LATE_G and not G7N to G0N} 400 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 420 0 0 {name=MPP1[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 420 0 0 {name=MPP1[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 390 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 420 420 0 0 {name=l50 lab=D7B,D6B,D5B,D4B,D3B,D2B,D1B,D0B}
 C {lab_pin.sym} 460 450 0 1 {name=l51 lab=N7P_1,N6P_1,N5P_1,N4P_1,N3P_1,N2P_1,N1P_1,N0P_1}
 C {lab_pin.sym} 460 420 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 440 520 0 0 {name=MPP2[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 520 0 0 {name=MPP2[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 490 0 1 {name=l53 lab=N7P_1,N6P_1,N5P_1,N4P_1,N3P_1,N2P_1,N1P_1,N0P_1}
 C {lab_pin.sym} 420 520 0 0 {name=l54 lab=BOT_LATE_G}
 C {lab_pin.sym} 460 550 0 1 {name=l55 lab=N7P_2,N6P_2,N5P_2,N4P_2,N3P_2,N2P_2,N1P_2,N0P_2}
 C {lab_pin.sym} 460 520 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 440 620 0 0 {name=MPP3[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 620 0 0 {name=MPP3[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 590 0 1 {name=l57 lab=N7P_2,N6P_2,N5P_2,N4P_2,N3P_2,N2P_2,N1P_2,N0P_2}
 C {lab_pin.sym} 420 620 0 0 {name=l58 lab=G7N,G6N,G5N,G4N,G3N,G2N,G1N,G0N}
 C {lab_pin.sym} 460 650 0 1 {name=l59 lab=G7P,G6P,G5P,G4P,G3P,G2P,G1P,G0P}
@@ -139,17 +140,17 @@ C {lab_pin.sym} 780 620 0 0 {name=l70 lab=G7N,G6N,G5N,G4N,G3N,G2N,G1N,G0N}
 C {lab_pin.sym} 820 650 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 820 620 0 1 {name=l72 lab=VSS}
 T {G7N to G0N: not D and not BOT_LATE_G and not G7P to G0P} 400 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 780 0 0 {name=MNP1[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 780 0 0 {name=MNP1[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 750 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 420 780 0 0 {name=l74 lab=D7,D6,D5,D4,D3,D2,D1,D0}
 C {lab_pin.sym} 460 810 0 1 {name=l75 lab=N7N_1,N6N_1,N5N_1,N4N_1,N3N_1,N2N_1,N1N_1,N0N_1}
 C {lab_pin.sym} 460 780 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 440 880 0 0 {name=MNP2[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 880 0 0 {name=MNP2[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 850 0 1 {name=l77 lab=N7N_1,N6N_1,N5N_1,N4N_1,N3N_1,N2N_1,N1N_1,N0N_1}
 C {lab_pin.sym} 420 880 0 0 {name=l78 lab=BOT_LATE_G}
 C {lab_pin.sym} 460 910 0 1 {name=l79 lab=N7N_2,N6N_2,N5N_2,N4N_2,N3N_2,N2N_2,N1N_2,N0N_2}
 C {lab_pin.sym} 460 880 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 440 980 0 0 {name=MNP3[7:0] W=1.26 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 980 0 0 {name=MNP3[7:0] W=1.26 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 950 0 1 {name=l81 lab=N7N_2,N6N_2,N5N_2,N4N_2,N3N_2,N2N_2,N1N_2,N0N_2}
 C {lab_pin.sym} 420 980 0 0 {name=l82 lab=G7P,G6P,G5P,G4P,G3P,G2P,G1P,G0P}
 C {lab_pin.sym} 460 1010 0 1 {name=l83 lab=G7N,G6N,G5N,G4N,G3N,G2N,G1N,G0N}
@@ -170,7 +171,7 @@ C {lab_pin.sym} 780 980 0 0 {name=l94 lab=G7P,G6P,G5P,G4P,G3P,G2P,G1P,G0P}
 C {lab_pin.sym} 820 1010 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 820 980 0 1 {name=l96 lab=VSS}
 T {Dummy reference gate} 1300 360 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 420 0 0 {name=MDINVP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 420 0 0 {name=MDINVP W=0.84 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 390 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 1320 420 0 0 {name=l98 lab=BOT_LATE_G}
 C {lab_pin.sym} 1360 450 0 1 {name=l99 lab=GDN}
