@@ -69,8 +69,14 @@ xrefn_n bottom_n ref_n_g vrefn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.64 nf=1 
 * exposed pixel at the start, so the signal sample sees the swing and the reset sample the reset level
 .ic v(pd)={vpix - exposure}
 
+* Trapezoidal integration rings on the top plates after the reference switches
+* close, by a few millivolts from one time point to the next. The option is a
+* card, not a control line, so that it holds after the reset as well.
+.option method=gear
+
 .control
 set num_threads=1
+
 save v(pd) v(topp) v(topn) v(samp_p_gb) v(samp_n_gb)
 
 * conversion at the measured swing

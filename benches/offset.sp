@@ -60,8 +60,14 @@ xphotodiode pd 0 bench_photodiode
 * exposed pixel at the start, so the signal sample sees the swing and the reset sample the reset level
 .ic v(pd)={vpix - exposure}
 
+* Trapezoidal integration rings on the top plates after the reference switches
+* close, by a few millivolts from one time point to the next. The option is a
+* card, not a control line, so that it holds after the reset as well.
+.option method=gear
+
 .control
 set num_threads=1
+
 save v(pd) v(col) v(samp_p) v(samp_n) v(xchannel.topp) v(xchannel.topn)
 
 * conversion at the measured swing, top plates read after the reference switches close
