@@ -58,6 +58,8 @@ puts $channel ".include [dict get $point netlist]"
 puts $channel [controller::bench_text $root $dir $vdd [dict get $point vpix]]
 puts $channel "iphoto pd 0 pwl([join $wave { }])"
 puts $channel ".ic v(pd)=[dict get $point vpix]"
+# Trapezoidal integration rings on the floating top plates of the extracted core
+puts $channel ".option method=gear"
 puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(xchannel.topp) v(xchannel.topn) v(vdd) v(vddpix) i(vvdd) i(vvddpix) v(refp_source) v(refn_source) v(vcm_source) v(vpix_source) i(vrefp) i(vrefn) i(vvcm) i(vvpix)"
 puts $channel ".control"
 puts $channel "set num_threads=1"

@@ -22,8 +22,10 @@ xvpix vpix vpix_source 0 bench_reference
 
 * gate lines, cycle k from (k-1) * 500 ns after 200 ns, with 1 ns edges
 * through 500 ohm, about the output resistance of the channel's drivers
+* The select rises 4 ns after the column reset falls and falls 3 ns after the
+* sampler opens, as the drivers make them.
 vcol_rst col_rst_source 0 pwl(0 {vdd} 0.7u {vdd} 0.701u 0 2.2u 0 2.201u {vdd} 2.7u {vdd} 2.701u 0)
-vsel sel_source 0 pwl(0 0 0.704u 0 0.705u {vdd} 1.2u {vdd} 1.201u 0 2.704u 0 2.705u {vdd} 3.2u {vdd} 3.201u 0)
+vsel sel_source 0 pwl(0 0 0.704u 0 0.705u {vdd} 1.203u {vdd} 1.204u 0 2.704u 0 2.705u {vdd} 3.203u {vdd} 3.204u 0)
 vrst rst_source 0 pwl(0 {vdd} 1.45u {vdd} 1.451u 0 2.2u 0 2.201u {vdd})
 vsamp_p samp_p_source 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 1.2u 0 1.201u {vdd})
 vsamp_n samp_n_source 0 pwl(0 {vdd} 2.2u {vdd} 2.201u 0 3.2u 0 3.201u {vdd})

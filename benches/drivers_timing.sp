@@ -73,11 +73,17 @@ meas tran gap_on_n TRIG v(bot_late_n_g) VAL=$&vu RISE=1 TARG v(bot_n_g) VAL=$&vl
 meas tran gap_off_p TRIG v(bot_p_g) VAL=$&vl FALL=1 TARG v(bot_late_p_g) VAL=$&vu FALL=1
 meas tran gap_off_n TRIG v(bot_n_g) VAL=$&vl FALL=1 TARG v(bot_late_n_g) VAL=$&vu FALL=1
 
+* the select must start to fall only once the sampler is open, because its
+* gate overlap pulls the column down as it falls
+meas tran gap_sel_fall_p TRIG v(samp_p_gb) VAL=$&vu RISE=1 TARG v(sel_g) VAL=$&vu FALL=1
+meas tran gap_sel_fall_n TRIG v(samp_n_gb) VAL=$&vu RISE=1 TARG v(sel_g) VAL=$&vu FALL=2
+
 let ns = 1e9
 let sel_gap_ns = min(gap_sel_1, gap_sel_2) * ns
 let samp_gap_ns = min(gap_samp_p, gap_samp_n) * ns
 let bot_on_gap_ns = min(gap_on_p, gap_on_n) * ns
 let bot_off_gap_ns = min(gap_off_p, gap_off_n) * ns
+let sel_fall_gap_ns = min(gap_sel_fall_p, gap_sel_fall_n) * ns
 let col_rst_fall_ns = col_rst_fall * ns
 let sel_rise_ns = sel_rise * ns
 let sel_fall_ns = sel_fall * ns
@@ -90,7 +96,7 @@ let late_rise_ns = late_rise * ns
 let late_fall_ns = late_fall * ns
 let clk_rise_ns = clk_rise * ns
 let clk_edge_ns = clk_edge * ns
-print sel_gap_ns samp_gap_ns bot_on_gap_ns bot_off_gap_ns
+print sel_gap_ns samp_gap_ns bot_on_gap_ns bot_off_gap_ns sel_fall_gap_ns
 print col_rst_fall_ns sel_rise_ns sel_fall_ns rst_fall_ns samp_rise_ns samp_edge_ns
 print bot_rise_ns bot_fall_ns late_rise_ns late_fall_ns clk_rise_ns clk_edge_ns
 .endc

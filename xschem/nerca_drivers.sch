@@ -51,20 +51,8 @@ C {lab_pin.sym} 460 -50 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 460 -80 0 1 {name=l36 lab=VSS}
 T {reset switch gate
 and 10 fF of wire} 550 -160 0 0 0.18 0.18 {}
-T {Pixel select, rise delayed} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 200 0 0 {name=MPSL1 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 60 170 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 20 200 0 0 {name=l38 lab=SEL}
-C {lab_pin.sym} 60 230 0 1 {name=l39 lab=SEL_B}
-C {lab_pin.sym} 60 200 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 40 320 0 0 {name=MNSL1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 60 290 0 1 {name=l41 lab=SEL_B}
-C {lab_pin.sym} 20 320 0 0 {name=l42 lab=SEL}
-C {lab_pin.sym} 60 350 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 60 320 0 1 {name=l44 lab=VSS}
-T {minimum, fast path
-that ends the select} 150 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPSL2 W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Pixel select, both edges delayed} 0 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=MPSL2 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 420 200 0 0 {name=l46 lab=SEL}
 C {lab_pin.sym} 460 230 0 1 {name=l47 lab=SEL_DB}
@@ -75,30 +63,21 @@ C {lab_pin.sym} 420 320 0 0 {name=l50 lab=SEL}
 C {lab_pin.sym} 460 350 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 460 320 0 1 {name=l52 lab=VSS}
 T {NMOS L 12 u holds SEL_G low
-until the column reset is off:
-2.1 ns at ff_hot, 3.4 ns at ss_cold} 550 240 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPASL3 W=3 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+until the column reset is off,
+PMOS L 2 u holds it high
+until the sampler is open} 550 240 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MPASL3 W=1.5 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 820 200 0 0 {name=l54 lab=SEL_B}
-C {lab_pin.sym} 860 230 0 1 {name=l55 lab=SEL_G_S}
+C {lab_pin.sym} 820 200 0 0 {name=l54 lab=SEL_DB}
+C {lab_pin.sym} 860 230 0 1 {name=l55 lab=SEL_G}
 C {lab_pin.sym} 860 200 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 840 300 0 0 {name=MPBSL3 W=3 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 270 0 1 {name=l57 lab=SEL_G_S}
-C {lab_pin.sym} 820 300 0 0 {name=l58 lab=SEL_DB}
-C {lab_pin.sym} 860 330 0 1 {name=l59 lab=SEL_G}
-C {lab_pin.sym} 860 300 0 1 {name=l60 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 840 420 0 0 {name=MNASL3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 390 0 1 {name=l61 lab=SEL_G}
-C {lab_pin.sym} 820 420 0 0 {name=l62 lab=SEL_B}
+C {lab_pin.sym} 820 420 0 0 {name=l62 lab=SEL_DB}
 C {lab_pin.sym} 860 450 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 860 420 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 420 0 0 {name=MNBSL3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 390 0 1 {name=l65 lab=SEL_G}
-C {lab_pin.sym} 940 420 0 0 {name=l66 lab=SEL_DB}
-C {lab_pin.sym} 980 450 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 980 420 0 1 {name=l68 lab=VSS}
-T {select gate and 20 fF row line,
-PMOS W 3 u as two in series} 1050 240 0 0 0.18 0.18 {}
+T {select gate and
+20 fF row line} 1050 240 0 0 0.18 0.18 {}
 T {Pixel reset} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 800 0 0 {name=MPPR1 W=1 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 770 0 1 {name=l69 lab=VDD}
