@@ -8,6 +8,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## Capacitor arrays and switches
 
+**Overdrive bench lost its probe.** With the switches placed as vector instances, `xm0col` became `xmcol[0]`, and ngspice cannot read `@` vectors of names with brackets. The switch groups are named as comma lists (`M5COL,...,M0COL`), so each device keeps its own name.
+
 **COL switch overdrive under 0.15 V at ss_cold.** At L = 0.15 um the nfet_01v8_lvt COL switch had 0.14 V of overdrive with the column at 0.65 V. The low-threshold NMOS has its highest threshold at minimum length (0.83 V against 0.74 V at 0.35 um). The switch is now 0.35 um long, which gives 0.24 V (benches/cdac_overdrive.sp).
 
 **False settling time.** With default tolerances the falling MSB step read 60 ns at tt. The 0.1 LSB band is 3e-4 of the top-plate level, finer than ngspice's default reltol. The step bench runs with reltol = 1e-5 and vntol = 1e-7 and reads 4.1 ns.
@@ -28,7 +30,17 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **False flips in the simulator.** With trapezoidal integration and a 1 ns maximum step the SR latch flipped in 12 of 30 mismatch samples, giving 12 mV of apparent offset. Gear integration gives the same decisions as a 0.1 ns step, so every bench that clocks the comparator uses method=gear.
 
+## Drivers
+
+**Drivers leaked most of the energy at ff_hot.** At ff_hot and 85 C the channel took 45.4 pJ a conversion, 28.2 pJ of it in the drivers (a supply a block, schematic). The kit's pfet_01v8 at L = 0.15 um leaks about 50 nA/um there, and about 0.1 nA/um at 0.2 um. Every PMOS of the arrays and drivers is now 0.2 um long or longer, and the shorter drivers have fewer static gates. The channel takes 16.7 pJ at ff_hot, 85 C, and the drivers 3.6 pJ of it.
+
+**Select gap short with one delay stage.** With the select's delay stage at NMOS L = 6 um, SEL_G rose 0.99 ns after the column reset let go at ff_hot, under the 1 ns bar. L = 12 um gives 1.9 ns at ff_hot.
+
+**Static follower energy fell by 1 pJ.** With the shorter drivers the reference switches open about 1 ns after bot rises, while the sampler still pulls the top plate to VCM, and the floating bottom plates follow it up by about 0.5 V. The static column then charges them less in cycles 1 and 5. The follower ratio moved from 0.120 to 0.122 and the dynamic energy did not move.
+
 ## Channel bench
+
+**Top plates ringing with the extracted core.** With the extracted comparator in the channel, trapezoidal integration left the floating top plates ringing by about 5 mV from one time point to the next after the reference switches closed, and the offset bench read 5.6 mV at 1 sigma. Gear integration shows no ringing. The channel and offset benches now integrate by Gear, as a `.option` card so that it also holds after a `reset`. A channel point at tt then takes 187 CPU-seconds against 159 by the trapezoidal rule, and three of the ramp's codes move by one.
 
 **Codes alternating between 254 and 1.** The first ramp ran the controller's port order (cmp_clk before dac7) into the channel, whose cmp_clk port comes after dac0. The comparator was clocked by dac0. The bench now writes the two port orders from separate lists.
 
@@ -36,7 +48,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **A channel point over 13 CPU-minutes.** A 0.5 ns print step in the tran line also capped the time step at 0.5 ns. The deck now uses a 5 ns step, a 50 ns maximum step and saves only the vectors that it measures.
 
-**Still 7.5 CPU-minutes a channel point.** With the step fixed, one point of the ramp takes 7.5 CPU-minutes alone at tt and about twice that with eight points running at once, against 4.5 in the plan. Device evaluation is three quarters of the time, and each conversion needs about 1,900 accepted time points around its edges. Three ways to go faster were tried on the same two-conversion deck and dropped: gear integration (1.7 times slower), `bypass=1` (15% faster, but the floating photodiode node moved by 9 mV) and reltol = 2e-3 (35% faster, but the photodiode node moved by 6 mV). The default trapezoidal settings give the same photodiode levels as reltol = 3e-4 with gear, within 0.2 mV, and codes within one step of that run.
+**Still 7.5 CPU-minutes a channel point.** With the step fixed, one point of the first cut's ramp took 7.5 CPU-minutes alone at tt, against 4.5 in the plan. Device evaluation was three quarters of the time. Three faster integration settings were tried and dropped, because they moved the floating photodiode node by 6 to 9 mV: gear integration (then 1.7 times slower), `bypass=1` and reltol = 2e-3. The fix was fewer devices. The held P array (nerca_hold) has no search decode, and the drivers lost the code buffers and most of their delay stages, which took the channel from 447 MOSFETs to 249. On the schematic at tt the point then took 130 CPU-seconds with every code unchanged.
 
 **Only one cell in the command bench's netlist.** signoff gives a command bench only the cells named in its `cell` key, so the channel bench first failed on an unknown subcircuit. The channel and ssf_search benches now name all six leaves.
 
@@ -46,7 +58,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Offset carrying the MSB's capacitor mismatch.** The first pixel-path offset was TOPP - TOPN at the comparator input with the MSB on trial, so it held the MSB group's mismatch and was not referred to the pixel. The offset bench now drives the channel's control lines for one conversion with the N array on code 8, so both arrays put their 8-unit capacitor on VREFP. It reads the top plates 250 ns after the reset sample, where the first decision falls, and refers their difference to the photodiode with the gain from a second run of the same mismatch draw 50 mV away.
 
-**Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The fix is in the drivers, which now let SEL_G fall only after the sampler has opened.
+**Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The shortened drivers still started SEL_G's fall 0.1 ns before the sampler gate reached 90% of its swing, at all three corners. The select's driver now delays both edges, through one inverter with an NMOS 12 um long and a PMOS 2 um long, so SEL_G falls 2.1 ns (ff_hot) to 5.8 ns (ss_cold) after the sampler opens. The drivers_timing bench holds that gap to 1 ns or more.
 
 **Vectors of the first run lost after a reset.** In the offset benches, `reset` and a second `tran` start a new plot, so the first run's measures were no longer found. The benches name them by plot (`tran1.top_difference`). `alterparam exposure={probe}` failed too, because the deck defines probe after exposure. probe is now a `.csparam` and is passed by value.
 
@@ -69,6 +81,16 @@ Each entry is a failure met while building the channel, with its cause and the f
 **Contact spacing in the pixel.** Magic's full rules found the VDDPIX well tap 0.185 um from the follower's gate contact (licon.14, 0.19 um) and MSEL's lower gate contact 0.185 um from the substrate tap (licon.9 and psdm.5a, 0.235 um). The devices above the tap moved up by 0.05 um and the well tap by 0.01 um.
 
 **Ports on generated metal.** LVS refused the COL and COL_RST_G labels of the switches, because they sat on the generator's metal and not on shapes of the top cell, and the reset gate pad was under met1.6's least area. Top-cell metal1 now covers the reset drain and a wider gate pad, and the labels sit on it.
+
+**Vias on the generators' strips.** Magic's full rules found several hundred via enclosure faults (via.5a, met2.5) in the comparator. The generator's metal1 source and drain strips are 0.23 um wide, narrower than a via1 with its enclosure. Each via now draws both metals stretched along its strip or track.
+
+**Poly contact spacing in the comparator.** PMOS devices sharing diffusion at a 0.44 um pitch, with gates contacted alternately at the top and the bottom, put a poly contact 0.20 um from the next gate (poly.2, 0.21 um). The precharge and cross-coupled PMOS are separate devices at a 1.0 um pitch.
+
+**Generator drew no metal.** Called under `units microns`, `magic::gencell` drew the comparator's MOSFETs without contacts or metal1 and with a wrong n-well. The script sets `units internal` around each call.
+
+**N-well notches and MIM spacing.** The drawn n-well stopped 0.02 um short of the generators' own wells (nwell.2a), and the clock riser sat 1.34 um from the capm of an integration capacitor (capm.11), because the generated MIM is centred on its metal3 and not on capm. The well covers every generated well, and the capacitors sit at 4.0 um either side of the axis.
+
+**Systematic offset from the wiring.** The first drawn comparator had FP beside TAIL over a longer run than FN (1.49 against 0.99 fF), and LP ran beside the clock poly with 0.04 fF more coupling than LN, which moved the trip point by 0.1 mV. TAIL now runs on the middle track between FP and FN, and LP and LN are twisted at the centre with CLK lifted to metal4 above the pair. The extracted comparator trips within 50 uV of the schematic's trip point.
 
 **Blank layout pictures.** `plot pnm` under Magic's null display drew only a few contact cuts, because the null display loads no layer colours. `make pictures` runs Magic with its X display under xvfb-run.
 
