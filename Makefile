@@ -46,7 +46,7 @@ crossed: netlists rtl
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  echo "crossed: $$bench at $$corner"; \
 	  signoff sim benches/crossed.toml $$bench --corner $$corner >$(BUILD)/crossed/$$bench.$$corner.log 2>&1; \
-	  grep -E '^(row|$$bench )' $(BUILD)/crossed/$$bench.$$corner.log; \
+	  grep -E "^(row|$$bench )" $(BUILD)/crossed/$$bench.$$corner.log || { echo "crossed: $$bench at $$corner printed no figure"; exit 1; }; \
 	done; done
 
 clean:

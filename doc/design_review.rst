@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work started, by hand calculation and
-without simulation. Every finding below was fixed in the plan, and no limit of
-the specification was eased. The last two columns name the test or run that
-covers each finding and say whether it exists in the project yet.
+without simulation (R1 to R11). The first cut was then read as netlists and
+rerun (F1 to F8). The changed plan of the second piece of work (the held
+array, the retimed drivers and the drawn core) was reviewed again by hand
+calculation, from the specification and the changed plan alone (C1 to C5).
+Every finding below was fixed in the plan or the design, and
+no limit of the specification was eased. The last two columns name the test or
+run that covers each finding and say whether it exists in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +32,7 @@ covers each finding and say whether it exists in the project yet.
      - benches/cdac_step.sp (MSB step to 0.1 LSB in 100 ns at ss_cold) and
        benches/cdac_overdrive.sp (least overdrive), run by ``make blocks``;
        rows linearity_corners and monotonic_corners at ss_cold
-     - yes; the corner rows run and are pending
+     - yes; met at every corner
    * - R2
      - Every corner, cycle 2 to 3: the pixel reset can conduct before the
        sampler opens and lift the column by about 15 LSB/ns.
@@ -76,16 +80,16 @@ covers each finding and say whether it exists in the project yet.
      - medium
      - MSEL sized like MSF, 2/0.5 um.
      - row linearity_corners at ss_cold
-     - yes; pending
+     - yes; met
    * - R7
      - Every landing: the extracted-core rows had no locked home, or the ramp
        ran twice, leaving CI no margin.
      - medium
      - The drawn cells get layout keys in nerca.toml; nerca_core.toml (kind
        analog) holds DRC, LVS, extraction and one short row on the core.
-     - CI wall time printed by .ci/run (21 minutes on 8 cores for the first
-       cut on the schematic)
-     - partly; the core is not drawn yet
+     - CPU and wall time printed by .ci/run, with both configurations and
+       the extracted core
+     - yes
    * - R8
      - tt at -40 C and the other at-temperature points of model_agreement:
        the channel run had no block runs of its own point.
@@ -120,3 +124,132 @@ covers each finding and say whether it exists in the project yet.
        windowed by its integration time.
      - row readout_noise
      - yes
+   * - F1
+     - Every change to nerca_cdac, nerca_comp or nerca_drivers: the sheets
+       were written by Tcl generators and a schematic writer, so the drawn
+       schematic was not the source.
+     - medium
+     - Generators and writer deleted; the sheets are the sources, and
+       nerca_cdac places each binary group as one vector instance.
+     - ``make netlists``; the device lines of nerca_cdac (407) and
+       nerca_drivers (154), sorted and without instance names, showed no
+       difference before and after
+     - yes
+   * - F2
+     - ff_hot, 85 C: 45.8 pJ a conversion, most of it leakage of 0.15 um
+       PMOS in the drivers.
+     - medium
+     - Every PMOS of the arrays and drivers 0.2 um long or longer, fewer
+       driver gates. The split by block is in the design notes.
+     - energy_pj printed by the channel bench at all seven points and given
+       in the README (design target 30 pJ, no locked row)
+     - yes
+   * - F3
+     - A landing on a 2-core machine: 118 CPU-minutes before the extracted
+       core and its configuration were added.
+     - high
+     - nerca_hold without a search decode for the P array and shorter
+       drivers (447 to 249 MOSFETs in the channel).
+     - CPU and wall time printed by .ci/run; cpu_s printed by the channel
+       bench
+     - yes
+   * - F4
+     - Offset bench, every seed: offset_mv held the MSB's capacitor mismatch
+       and was not referred to the pixel.
+     - low
+     - Both arrays on code 8, the top plates read where the first decision
+       falls, referred to the photodiode with the gain of a second run of the
+       same mismatch draw. The first run of that bench found the select
+       falling with the sampler, fixed in the drivers.
+     - rows pixel_offset and core_offset; drivers_timing's sel_fall_gap row
+       in ``make blocks``
+     - yes
+   * - F5
+     - ff_hot at -40 C: swing_v cannot show a margin finer than a 50 mV
+       step.
+     - low
+     - swing_fit_v, the swing at which the fitted transfer reaches 255,
+       printed beside swing_v.
+     - the channel bench at every point; tcltest cases of fit_swing
+     - yes
+   * - F6
+     - This table said that the corner rows of R1 and R6 were pending, and
+       benches/noise.sp declared parameters and repeated them as literals.
+     - low
+     - Statuses corrected; noise.sp uses interval and attenuation.
+     - reading the files
+     - yes
+   * - F7
+     - Every decision at tt: the comparator kicks both top plates by 46 to
+       52 mV, common mode, with a differential residue under 0.2 mV.
+     - low
+     - None in the circuit. The model's comparator offset must come from a
+       run whose inputs are driven through the arrays' capacitance.
+     - the model's comparator characterisation and row model_agreement
+     - no; the model is not built yet and is listed in signoff/pending
+   * - F8
+     - A new user's first command: ``make ramp`` ended with make's Error 1
+       and did not print the swings and codes.
+     - medium
+     - ``make ramp`` prints the ramp's swings and codes and exits 0 when the
+       channel converts, whatever the rows of other benches say.
+     - ``make ramp`` on a clean clone, with its exit status
+     - yes
+   * - C1
+     - ff_hot, dark, reset sample: the held and the searched arrays match only
+       if their top-plate attenuations match. Each femtofarad more on one top
+       plate moves the dark level by about 0.75 mV (0.39 LSB), and equal
+       switch charge in nerca_hold buys nothing, since the bottom plates end on
+       the references after the top plate opens.
+     - medium
+     - nerca_hold and nerca_cdac carry the same 15 fF top-plate estimate, and
+       the drawn samplers give TOPP and TOPN 0.778 fF each. The drawn
+       comparator gives INP 5.59 fF and INN 4.74 fF of wiring (extracted),
+       0.85 fF apart, which moves the dark level by about 0.3 LSB, inside the
+       8-code pedestal. The model is to read a_P and a_N apart.
+     - the model's characterisation of each top plate from the extracted
+       netlist and row model_agreement
+     - no; the model is not built yet and is listed in signoff/pending
+   * - C2
+     - ss_cold, dark reset sample: COL switches drawn at 0.15 um would have
+       0.05 to 0.12 V of overdrive.
+     - medium
+     - None needed. The COL switches of both arrays are 0.35 um long, and the
+       plan's block table now says so.
+     - benches/cdac_overdrive.sp in ``make blocks`` (238 mV at ss_cold) and
+       ``make crossed`` (215 mV at fs, 1.62 V, -40 C, the least of seven
+       crossed corners), schematic
+     - yes
+   * - C3
+     - Every corner with the core extracted: a column-reset fault planted in
+       the switch's schematic would not reach the channel's benches.
+     - medium
+     - Not a fault of this design. The planted fault rewires the switch's
+       gate in spice/nerca_channel.spice, above the extracted cell.
+     - the fault run of nerca.toml, which must fail follower_energy_ratio
+     - yes
+   * - C4
+     - ss_cold, dark, cycles 7 to 14: the plan's level table put the
+       comparator inputs at 0.88 V and up, but the transfer gives 0.83 V.
+     - low
+     - The comparator's bench already decides at 0.7 V common mode at every
+       corner.
+     - benches/comp_decision.sp at 0.7 V, 31 ns at ss_cold on the schematic
+       and 37 ns on the extracted comparator, against 50 ns
+     - yes
+   * - C5
+     - Every landing: the CI budget quoted the first cut, and the core's
+       configuration with 30 seeds at two swings was estimated at 2.5
+       CPU-minutes.
+     - low
+     - Each bench timed in a whole run. The core's configuration, with DRC,
+       LVS, extraction, 60 offset runs and its layout fault, took 0.9
+       CPU-minutes.
+     - CPU and wall time printed by .ci/run
+     - yes
+
+The review of the changed plan did not check the leakage of the off
+low-threshold switches onto the column at ff_hot, nor noise, the controller or
+the flow. It found no fault in the order of the gate edges at the end of cycles
+2 and 6, and did not check the select's 1 ns margins, which
+benches/drivers_timing.sp measures (1.9 ns at the least, ff_hot, schematic).
