@@ -5,34 +5,60 @@ NERCA is a column readout channel for an always-on, motion-triggered vision sens
 The column has no current sink. A reset switch grounds the column line, the selected pixel's follower then charges the line and one capacitor array for 0.5 us, and the array's top plate is opened at that instant. The follower draws no static current, which is the point of the design. The signal level is held on the P array and the reset level on the N array, and a successive-approximation search on the N array, judged by a StrongARM comparator, finds the code.
 
 ```
-  photodiode    nerca_pixel            nerca_colline     +-- nerca_cdac P (signal, held) --TOPP--+
+  photodiode    nerca_pixel            nerca_colline     +-- nerca_hold P (signal, held) ---TOPP--+
   (testbench) --PD--> reset, follower, --COL-- 1 pF line +                                        +--> nerca_comp --> cmp_out
                       select           nerca_switches    +-- nerca_cdac N (reset, searched) -TOPN-+
-                                       column reset,            ^ D7..D0, BOT_G, BOT_LATE_G
+                                       column reset,            ^ dac7..dac0, BOT_G, BOT_LATE_G
                                        top-plate samplers       |
   clock, references --> nerca_ctrl (SystemVerilog, d_cosim) --> nerca_drivers --> every switch gate
 ```
 
+The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The line, the two arrays and the drivers stay schematics with estimated wire loads.
+
 ## Results
 
-All figures below come from simulations of the schematic (every leaf as transistors, junction areas and estimated wire loads included), made by `signoff run signoff/nerca.toml` on the first cut of the channel. The pixel, switches and comparator are not drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet.
+The figures below come from one clean-clone run of `.ci/run` on commit 4c1e277, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. The real-number model is not built yet, so no figure comes from the model.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| linearity_typical | at most 1.5 LSB | 0.84 LSB | tt, 1.8 V, 27 C |
-| linearity_corners | at most 2.5 LSB | 1.07 LSB (worst of six points, 0.61 to 1.07) | ff_hot at -40 C |
-| monotonic_corners | no reversal | none | tt, ss_cold and ff_hot, each at -40 and 85 C |
-| swing_slow | at least 0.5 V | 0.56 V | ss_cold, 1.62 V, -40 C |
-| follower_energy_ratio | at most 0.25 | 0.120 (5.7 pJ dynamic, 47.4 pJ static) | tt |
-| ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold |
-| channel_energy | at most 30 pJ | 12.9 pJ (references 0.11 pJ, reported beside it) | tt |
-| pixel_offset | at most 3 mV, 1 sigma | 0.24 mV (worst of the three swings, 30 seeds each) | tt, 0.5 V swing |
-| readout_noise (stretch) | at most 0.5 mV | 0.25 mV at tt, 0.30 mV at ff_hot | .noise estimate, all corners |
-| model_dnl, model_inl, model_agreement | | not built yet | |
-| logic_bench, logic_reset | | not built yet | |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not built yet | |
+| Row | Limit | Worst | Point of the worst | Margin | Source |
+|---|---|---|---|---|---|
+| linearity_typical | at most 1.5 LSB | 0.73 LSB | tt, 1.8 V, 27 C | 0.77 LSB | extracted core |
+| linearity_corners | at most 2.5 LSB | 1.23 LSB (six points, 0.53 to 1.23) | ff_hot at -40 C | 1.27 LSB | extracted core |
+| monotonic_corners | no reversal | none | all six points | | extracted core |
+| swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.560 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted core |
+| follower_energy_ratio | at most 0.25 | 0.123 (5.74 pJ dynamic, 46.5 pJ static) | tt | 0.127 | extracted core |
+| ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold | 2.9% | extracted core |
+| channel_energy | at most 30 pJ | 11.5 pJ (references 0.20 pJ, reported beside it) | tt | 18.5 pJ | extracted core |
+| pixel_offset | at most 3 mV, 1 sigma | 0.27 mV (0.04, 0.16 and 0.27 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.73 mV | extracted core |
+| core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.02 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
+| readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted core |
+| model_dnl, model_inl, model_agreement | | not built yet | | | |
+| logic_bench, logic_reset | | not built yet | | | |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not built yet | | | |
 
-The channel bench also prints memory_lsb, the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial: -0.10 LSB at tt and within 0.13 LSB at every point. The open items, with their reasons, are in `signoff/pending`. One channel point of the ramp takes about 8 CPU-minutes alone and 11 to 14 when all seven points run at once, against 4.5 in the plan. A whole `.ci/run` on 8 cores took 21 minutes.
+The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted circuit fault (the column reset wired to the pixel reset line) is caught by follower_energy_ratio.
+
+The channel bench prints the energy a conversion at every point, from VDD and VDDPIX with the references apart. The design target is 30 pJ at every point.
+
+| Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
+|---|---|---|---|---|---|---|---|
+| energy_pj | 11.5 | 10.7 | 12.8 | 9.8 | 10.9 | 12.1 | 17.6 |
+| memory_lsb | -0.26 | -0.25 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
+
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 42.5 CPU-minutes and 9.5 minutes of wall time. One channel point takes about 3.1 CPU-minutes alone at tt and 3.2 to 3.6 when all seven run at once.
+
+The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151.
+
+## Drawn core
+
+| Cell | Size | Drawn as |
+|---|---|---|
+| nerca_pixel | 1.36 x 7.71 um | devices stacked on the axis, VPIX, VDDPIX and COL on metal2 over the full height, SEL_G and RST_GB across on metal1, so the pixel's three transistors abut into columns of 1.36 um pitch (the photodiode is a bench model and is not drawn) |
+| nerca_switches | 2.66 x 4.29 um | the two samplers mirror images about the axis, with equal metal2 runs to TOPP and TOPN and one VCM bar between them |
+| nerca_comp | 14.9 x 16.8 um | input pair ABBA between dummies, latch halves and their MIM capacitors mirrored, LP and LN twisted at the centre |
+
+The pictures are made by `make pictures` from the built layouts and are generated files.
+
+![nerca_comp](doc/nerca_comp.png) ![nerca_switches](doc/nerca_switches.png) ![nerca_pixel](doc/nerca_pixel.png)
 
 ## Channel ports
 
@@ -50,37 +76,43 @@ The channel bench also prints memory_lsb, the difference between a dark conversi
 
 ## Changes from the plan
 
-The first cut keeps the plan's levels, sequence and block split. These choices differ from it, each for the reason given.
+The channel keeps the plan's levels and conversion sequence. These choices differ from it, each for the reason given.
 
 - VDDPIX and COL are ports of nerca_channel. VDDPIX lets the follower bench measure the follower's own energy, and COL takes the static follower's bench sink and probes.
-- The top-plate attenuation is 0.976 at tt, not 0.87, because the kit's MIM model carries no plate parasitic and the top plate sees only a 15 fF wire estimate, the sampler and the comparator.
-- The COL switches are 0.35 um long. The low-threshold NMOS has its highest threshold at minimum length, and at 0.15 um the switch had less than the 0.15 V of overdrive that the level table asks for at ss_cold.
-- Each capacitor's decode is an inverter and a cross-coupled NOR3 pair, so its VREFP and VREFN switches never conduct together.
-- The drivers make BOT_G and BOT_LATE_G as the AND and the OR of bot and a copy delayed by about 4 ns, so the bottom plates leave the column at least 2 ns after the sampler opens. SEL_G rises about 4 ns late, through a NAND, so the column reset is off first. Both delays are the same in both samples.
+- The signal is held on nerca_hold, an array with the units and bottom-plate switch sizes of nerca_cdac but no search decode. Its reference switches take one gate made from BOT_LATE_G. This and the shorter drivers cut the channel from 447 to 249 MOSFETs and a channel point at tt from 263 to 130 CPU-seconds (schematic, trapezoidal rule).
+- The top-plate attenuation is 0.976 at tt, not 0.87, because the kit's MIM model carries no plate parasitic and the top plate sees only a 15 fF wire estimate, the sampler and the comparator. Both arrays carry the same estimate.
+- The COL switches of both arrays are 0.35 um long. The low-threshold NMOS has its highest threshold at minimum length, and at 0.15 um the switch had less than the 0.15 V of overdrive that the level table asks for at ss_cold.
+- Each capacitor's decode in nerca_cdac is an inverter and a cross-coupled NOR3 pair, so its VREFP and VREFN switches never conduct together. The code lines reach the decode without buffers, since each drives a few fF.
+- Every PMOS of the arrays and drivers is 0.2 um long or longer. At 0.15 um the kit's PMOS leaks about 50 nA/um at ff_hot and 85 C, which put the channel at 45 pJ a conversion there.
+- One inverter drives each sampler. BOT_G and BOT_LATE_G are the AND and the OR of bot and a copy delayed by three long-channel stages, so the bottom plates leave the column about 3 ns after the sampler opens. SEL_G is delayed on both edges by one inverter with long channels, so it rises at least 1 ns after the column reset lets go and falls at least 1 ns after the sampler opens. A select that fell with the sampler moved the column by 1.5 mV at the sampling instant and gave 1 mV of offset.
 - The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
+- The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
 
 ## Using it
 
-You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `make pictures` also needs xvfb-run and pnmtopng (Debian's xvfb and netpbm). `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the 16-step photodiode ramp through the whole channel at the typical corner and print its codes:
+Run the 16-step photodiode ramp through the whole channel at the typical corner and print its swings and codes:
 
     make ramp
 
-Run the tests (unit tests, the controller's testbench, the d_cosim smoke test and the whole sign-off). This is the command that CI runs:
+It builds the netlists, the controller and the layouts, simulates for about 3 minutes, and exits 0 when the channel has converted every step, even while rows of other benches are still open.
+
+Run the tests (unit tests, the controller's testbench, the d_cosim smoke test and the sign-off of both configurations, the core first). This is the command that CI runs:
 
     make test
 
-`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off.
+`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws the core into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics; nerca_cdac, nerca_comp and nerca_drivers are written by gen_cdac.tcl, gen_comp.tcl and gen_drivers.tcl with schematic_writer.tcl |
+| xschem/ | leaf schematics, one block a sheet |
 | spice/ | nerca_channel.spice, the channel above the leaves |
+| layout/ | one Magic script a drawn cell, and the picture script |
 | rtl/ | the controller and its d_cosim wrapper |
-| benches/ | testbench decks, command benches and their Tcl measurements |
+| benches/ | testbench decks, command benches and their Tcl measurements, block and crossed-corner configurations |
 | tests/ | tcltest suites, the controller testbench, test inputs and planted faults |
-| signoff/ | the sign-off configuration, the lock's copy and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the two sign-off configurations, the lock's copies and the pending list |
+| doc/ | design review, design notes and layout pictures |

@@ -32,7 +32,19 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 ## Drivers
 
-**Drivers leaked most of the energy at ff_hot.** At ff_hot and 85 C the channel took 45.4 pJ a conversion, 28.2 pJ of it in the drivers (a supply a block, schematic). The kit's pfet_01v8 at L = 0.15 um leaks about 50 nA/um there, and about 0.1 nA/um at 0.2 um. Every PMOS of the arrays and drivers is now 0.2 um long or longer, and the shorter drivers have fewer static gates. The channel takes 16.7 pJ at ff_hot, 85 C, and the drivers 3.6 pJ of it.
+**Drivers leaked most of the energy at ff_hot.** At ff_hot and 85 C the channel took 45.4 pJ a conversion, 28.2 pJ of it in the drivers (a supply a block, schematic). The kit's pfet_01v8 at L = 0.15 um leaks about 50 nA/um there, and about 0.1 nA/um at 0.2 um. Every PMOS of the arrays and drivers is now 0.2 um long or longer, and the shorter drivers have fewer static gates. The split below comes from a copy of the channel deck with a supply for each block, on the schematic at ff_hot, 85 C, in pJ a conversion.
+
+| Block | Before | After |
+|---|---|---|
+| drivers | 28.21 | 3.55 |
+| pixel (VDDPIX) | 4.41 | 4.41 |
+| switches | 0.00 | 0.00 |
+| P array (nerca_cdac, then nerca_hold) | 1.42 | 0.03 |
+| N array (nerca_cdac) | 3.44 | 0.80 |
+| comparator | 7.87 | 7.87 |
+| total | 45.36 | 16.66 |
+
+The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 um devices of its output stage and latch (about 1.5 pJ), which were left for the drawn cell as they are. With the extracted core the channel bench reads 17.6 pJ at ff_hot, 85 C (clean-clone CI run of commit 4c1e277).
 
 **Select gap short with one delay stage.** With the select's delay stage at NMOS L = 6 um, SEL_G rose 0.99 ns after the column reset let go at ff_hot, under the 1 ns bar. L = 12 um gives 1.9 ns at ff_hot.
 
