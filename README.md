@@ -44,7 +44,7 @@ The channel bench prints the energy a conversion at every point, from VDD and VD
 | energy_pj | 11.5 | 10.7 | 12.8 | 9.8 | 10.9 | 12.1 | 17.6 |
 | memory_lsb | -0.26 | -0.25 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 42.5 CPU-minutes and 9.5 minutes of wall time. One channel point takes about 3.1 CPU-minutes alone at tt and 3.2 to 3.6 when all seven run at once.
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 42.5 CPU-minutes and 9.5 minutes of wall time. One channel point took 3.1 CPU-minutes alone at tt (`signoff sim` on the extracted core) and 3.2 to 3.6 in that CI run, where all seven run at once.
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151.
 

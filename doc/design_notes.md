@@ -46,13 +46,13 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 um devices of its output stage and latch (about 1.5 pJ), which were left for the drawn cell as they are. With the extracted core the channel bench reads 17.6 pJ at ff_hot, 85 C (clean-clone CI run of commit 4c1e277).
 
-**Select gap short with one delay stage.** With the select's delay stage at NMOS L = 6 um, SEL_G rose 0.99 ns after the column reset let go at ff_hot, under the 1 ns bar. L = 12 um gives 1.9 ns at ff_hot.
+**Select gap short with one delay stage.** With the select's delay stage at NMOS L = 6 um, the drivers_timing bench (schematic) had SEL_G rise 0.99 ns after the column reset let go at ff_hot, under the 1 ns bar. L = 12 um gives 1.9 ns at ff_hot.
 
-**Static follower energy fell by 1 pJ.** With the shorter drivers the reference switches open about 1 ns after bot rises, while the sampler still pulls the top plate to VCM, and the floating bottom plates follow it up by about 0.5 V. The static column then charges them less in cycles 1 and 5. The follower ratio moved from 0.120 to 0.122 and the dynamic energy did not move.
+**Static follower energy fell by 1 pJ.** With the shorter drivers the reference switches open about 1 ns after bot rises, while the sampler still pulls the top plate to VCM, and the floating bottom plates follow it up by about 0.5 V. The static column then charges them less in cycles 1 and 5. The follower ratio moved from 0.120 to 0.122 on the schematic at tt, and the dynamic energy did not move.
 
 ## Channel bench
 
-**Top plates ringing with the extracted core.** With the extracted comparator in the channel, trapezoidal integration left the floating top plates ringing by about 5 mV from one time point to the next after the reference switches closed, and the offset bench read 5.6 mV at 1 sigma. Gear integration shows no ringing. The channel and offset benches now integrate by Gear, as a `.option` card so that it also holds after a `reset`. A channel point at tt then takes 187 CPU-seconds against 159 by the trapezoidal rule, and three of the ramp's codes move by one.
+**Top plates ringing with the extracted core.** With the extracted comparator in the channel, trapezoidal integration left the floating top plates ringing by about 5 mV from one time point to the next after the reference switches closed, and the offset bench read 5.6 mV at 1 sigma. Gear integration shows no ringing. The channel and offset benches now integrate by Gear, as a `.option` card so that it also holds after a `reset`. A channel point at tt (`signoff sim`, extracted core) then takes 187 CPU-seconds against 159 by the trapezoidal rule, and three of the ramp's codes move by one.
 
 **Codes alternating between 254 and 1.** The first ramp ran the controller's port order (cmp_clk before dac7) into the channel, whose cmp_clk port comes after dac0. The comparator was clocked by dac0. The bench now writes the two port orders from separate lists.
 
@@ -70,7 +70,7 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Offset carrying the MSB's capacitor mismatch.** The first pixel-path offset was TOPP - TOPN at the comparator input with the MSB on trial, so it held the MSB group's mismatch and was not referred to the pixel. The offset bench now drives the channel's control lines for one conversion with the N array on code 8, so both arrays put their 8-unit capacitor on VREFP. It reads the top plates 250 ns after the reset sample, where the first decision falls, and refers their difference to the photodiode with the gain from a second run of the same mismatch draw 50 mV away.
 
-**Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The shortened drivers still started SEL_G's fall 0.1 ns before the sampler gate reached 90% of its swing, at all three corners. The select's driver now delays both edges, through one inverter with an NMOS 12 um long and a PMOS 2 um long, so SEL_G falls 2.1 ns (ff_hot) to 5.8 ns (ss_cold) after the sampler opens. The drivers_timing bench holds that gap to 1 ns or more.
+**Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The shortened drivers still started SEL_G's fall 0.1 ns before the sampler gate reached 90% of its swing, at all three corners. The select's driver now delays both edges, through one inverter with an NMOS 12 um long and a PMOS 2 um long, so SEL_G falls 2.1 ns (ff_hot) to 5.8 ns (ss_cold) after the sampler opens (drivers_timing, schematic). The drivers_timing bench holds that gap to 1 ns or more.
 
 **Vectors of the first run lost after a reset.** In the offset benches, `reset` and a second `tran` start a new plot, so the first run's measures were no longer found. The benches name them by plot (`tran1.top_difference`). `alterparam exposure={probe}` failed too, because the deck defines probe after exposure. probe is now a `.csparam` and is passed by value.
 
