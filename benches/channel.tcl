@@ -4,6 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib controller.tcl]
+source [file join $root benches lib characterise.tcl]
+source [file join $root benches lib model.tcl]
 
 # Exposures: a warm-up at full scale, the dark step, one more dark, then steps 1 to 15
 set step_v 0.05
@@ -136,3 +138,19 @@ puts "reversals = [measure::reversals $codes]"
 puts [format "fit_error_lsb = %.4f" [measure::fit_error $swings $codes]]
 puts [format "swing_v = %.4f" [measure::swing $swings $codes]]
 puts [format "swing_fit_v = %.4f" [measure::fit_swing $swings $codes]]
+
+# Model on the same conversions, from this point's own block runs
+set blocks [characterise::run $root $point]
+set pairs {}
+for {set k 1} {$k <= $measured} {incr k} {
+    lappend pairs [list [dict get $values vs_$k] [dict get $values vr_$k]]
+}
+set model_codes [model::convert $root $dir [dict get $blocks parameters] $pairs]
+set model_error 0
+foreach k $ramp {
+    set model_code($k) [lindex $model_codes [expr {$k - 1}]]
+    set model_error [expr {max($model_error, abs($model_code($k) - $code($k)))}]
+}
+puts "channel: model codes [lmap k $ramp {set model_code($k)}]"
+puts [format "block_cpu_s = %.1f" [dict get $blocks cpu_s]]
+puts "model_error_lsb = $model_error"

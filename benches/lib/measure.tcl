@@ -219,3 +219,71 @@ proc measure::memory {first_msb first_next second_msb gain swing_difference} {
     }
     return [expr {($first_msb - $second_msb) / $step - $gain * $swing_difference}]
 }
+
+# DNL and INL of a fine ramp's codes, in input order from the dark input on
+# Codes strictly between the dark code and full scale count. Each code's width is
+# its number of inputs, so an unreached code in that range has a DNL of -1. The INL
+# is read at the codes' lower edges against their gain-and-offset fit.
+proc measure::linearity {codes} {
+    variable full_code
+    if {[llength $codes] == 0} {
+        error "linearity needs codes"
+    }
+    set counts [dict create]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > $full_code} {
+            error "'$code' is not a code"
+        }
+        dict incr counts $code
+    }
+    set dark [lindex $codes 0]
+    set first [expr {$dark + 1}]
+    set last [expr {$full_code - 1}]
+    if {$last - $first < 1} {
+        error "the dark code $dark leaves fewer than two codes below $full_code"
+    }
+    if {![dict exists $counts $full_code]} {
+        error "the ramp never reaches code $full_code"
+    }
+
+    # widths of the codes in range
+    set widths {}
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend widths [expr {[dict exists $counts $code] ? [dict get $counts $code] : 0}]
+    }
+    set mean [expr {double([::tcl::mathop::+ {*}$widths]) / [llength $widths]}]
+    if {$mean <= 0} {
+        error "no input lands strictly between codes $dark and $full_code"
+    }
+    set dnl [lmap width $widths {expr {$width / $mean - 1.0}}]
+
+    # lower edges, counted in inputs from the start of the ramp
+    set below 0
+    foreach code $codes {
+        if {$code < $first} {
+            incr below
+        }
+    }
+    set edges [list $below]
+    foreach width $widths {
+        lappend edges [expr {[lindex $edges end] + $width}]
+    }
+    set edge_codes {}
+    for {set code $first} {$code <= $full_code} {incr code} {
+        lappend edge_codes $code
+    }
+    lassign [fit $edge_codes $edges] slope offset
+    set inl [lmap code $edge_codes edge $edges {expr {($edge - ($slope * $code + $offset)) / $slope}}]
+
+    return [dict create dark $dark first $first last $last inputs_per_code $mean \
+        dnl $dnl inl $inl dnl_lsb [worst $dnl] inl_lsb [worst $inl]]
+}
+
+# Largest magnitude in a list
+proc measure::worst {values} {
+    set result 0.0
+    foreach value $values {
+        set result [expr {max($result, abs($value))}]
+    }
+    return $result
+}

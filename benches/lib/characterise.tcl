@@ -1,0 +1,626 @@
+# Block runs for the channel model
+
+package require Tcl 8.6
+package provide nerca_characterise 1.0
+
+namespace eval characterise {
+    # follower levels: photodiode steps below the reset level
+    variable levels 10
+    variable level_step 0.1
+    variable pd_capacitance 25.5e-15
+
+    # comparator trials: column steps between the two samples
+    variable trial_step 0.2e-3
+    variable trials 13
+
+    # polynomial degree: the least whose largest residual is under residual_bar
+    variable residual_bar 0.1e-3
+    variable highest_degree 6
+
+    variable groups {B0 B1 B2 B3 B4 B5 B6 B7}
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable vrefp 0.5
+    variable vrefn 0.0
+    variable vcm 1.45
+}
+
+# Read a number with an optional SPICE scale suffix
+proc characterise::number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower [string trim $text]]
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])[a-z]*$} $text -> mantissa suffix]
+        && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scales $suffix]}]
+    }
+    error "'$text' is not a number"
+}
+
+# Split a netlist into subcircuits: name -> {ports lines}
+proc characterise::subcircuits {path} {
+    if {![file readable $path]} {
+        error "cannot read netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set cells [dict create]
+    set name {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set name [lindex $fields 1]
+            set ports [lmap field [lrange $fields 2 end] {
+                if {[string first = $field] >= 0} continue
+                set field
+            }]
+            dict set cells $name [list $ports {}]
+        } elseif {$first eq ".ends"} {
+            set name {}
+        } elseif {$name ne "" && [llength $fields] > 0 && ![string match {[*$]*} $first]} {
+            lassign [dict get $cells $name] ports body
+            lappend body $fields
+            dict set cells $name [list $ports $body]
+        }
+    }
+    return $cells
+}
+
+# Capacitors of a subcircuit on one net, summed, whatever the other plate
+proc characterise::net_capacitance {cells cell net} {
+    if {![dict exists $cells $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    set total 0.0
+    foreach fields [lindex [dict get $cells $cell] 1] {
+        if {[string toupper [string index [lindex $fields 0] 0]] ne "C"} {
+            continue
+        }
+        lassign $fields device plus minus value
+        if {$plus ne $net && $minus ne $net} {
+            continue
+        }
+        set multiplier 1.0
+        foreach field [lrange $fields 4 end] {
+            if {[regexp -nocase {^m=(.+)$} $field -> count]} {
+                set multiplier [number $count]
+            }
+        }
+        if {[regexp -nocase {^c=(.+)$} $value -> value]} {}
+        set total [expr {$total + $multiplier * [number $value]}]
+    }
+    return $total
+}
+
+# Units of each binary group of an array, by bottom-plate net, and the unit's size
+proc characterise::array_units {cells cell} {
+    variable groups
+    variable mim
+    if {![dict exists $cells $cell]} {
+        error "the netlist has no subcircuit $cell"
+    }
+    lassign [dict get $cells $cell] ports body
+    set top [lindex $ports 0]
+    set counts [dict create]
+    set size {}
+    foreach fields $body {
+        if {[string tolower [lindex $fields 3]] ne $mim} {
+            continue
+        }
+        lassign $fields device plus minus
+        if {$plus eq $top} {
+            set bottom $minus
+        } elseif {$minus eq $top} {
+            set bottom $plus
+        } else {
+            error "$cell: $device does not reach the top plate $top"
+        }
+        set width {}
+        set length {}
+        foreach field [lrange $fields 4 end] {
+            regexp -nocase {^w=(.+)$} $field -> width
+            regexp -nocase {^l=(.+)$} $field -> length
+            if {[regexp -nocase {^(m|mf)=(.+)$} $field -> key count] && [number $count] != 1} {
+                error "$cell: $device has $field; each unit must be its own instance"
+            }
+        }
+        if {$width eq "" || $length eq ""} {
+            error "$cell: $device has no W or L"
+        }
+        set this [list [number $width] [number $length]]
+        if {$size eq ""} {
+            set size $this
+        } elseif {$size ne $this} {
+            error "$cell: $device is [join $this x] um, other units are [join $size x] um"
+        }
+        dict incr counts $bottom
+    }
+    foreach net [concat $groups BD] {
+        if {![dict exists $counts $net]} {
+            error "$cell has no unit on bottom plate $net"
+        }
+    }
+    if {[dict size $counts] != [llength $groups] + 1} {
+        error "$cell has bottom plates [dict keys $counts], not [concat $groups BD]"
+    }
+    return [list $top $counts $size]
+}
+
+# Parasitic on a channel net: every capacitor on it in the cells that it reaches
+proc characterise::channel_net_parasitic {cells channel_cell net} {
+    set total 0.0
+    foreach fields [lindex [dict get $cells $channel_cell] 1] {
+        if {[string toupper [string index [lindex $fields 0] 0]] ne "X"} {
+            continue
+        }
+        set nodes [lmap field [lrange $fields 1 end] {
+            if {[string first = $field] >= 0} break
+            set field
+        }]
+        set cell [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        if {![dict exists $cells $cell]} {
+            continue
+        }
+        set ports [lindex [dict get $cells $cell] 0]
+        if {[llength $ports] != [llength $nodes]} {
+            error "[lindex $fields 0] has [llength $nodes] nodes, $cell has [llength $ports] ports"
+        }
+        foreach node $nodes port $ports {
+            if {[string equal -nocase $node $net]} {
+                set total [expr {$total + [net_capacitance $cells $cell $port]}]
+            }
+        }
+    }
+    return $total
+}
+
+# Least-squares polynomial in (x - center): coefficients from degree 0 up
+proc characterise::polynomial {xs ys degree center} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "polynomial fit needs as many inputs as outputs"
+    }
+    if {$degree < 0 || $count < $degree + 2} {
+        error "a degree $degree fit needs [expr {$degree + 2}] points or more, not $count"
+    }
+    set size [expr {$degree + 1}]
+
+    # normal equations
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $size} {incr column} {
+            lappend line 0.0
+        }
+        lappend matrix $line
+    }
+    foreach x $xs y $ys {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "polynomial fit: '$x, $y' is not a pair of numbers"
+        }
+        set u [expr {$x - $center}]
+        for {set row 0} {$row < $size} {incr row} {
+            for {set column 0} {$column < $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + $u ** ($row + $column)}]
+            }
+            lset matrix $row $size [expr {[lindex $matrix $row $size] + $y * $u ** $row}]
+        }
+    }
+
+    # elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} {
+            error "polynomial fit: the inputs do not fix a degree $degree polynomial"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} continue
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+# Value of the polynomial at x
+proc characterise::evaluate {coefficients center x} {
+    set u [expr {$x - $center}]
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $u + $coefficient}]
+    }
+    return $value
+}
+
+# Largest distance of the points from the polynomial
+proc characterise::residual {coefficients center xs ys} {
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - [evaluate $coefficients $center $x]))}]
+    }
+    return $worst
+}
+
+# Fit the lowest degree whose residual is under the bar, else the best one
+# Returns the degree, its coefficients and its residual.
+proc characterise::follower_fit {xs ys center} {
+    variable residual_bar
+    variable highest_degree
+    set best {}
+    set top [expr {min($highest_degree, [llength $xs] - 2)}]
+    if {$top < 1} {
+        error "the follower fit needs three points or more"
+    }
+    for {set degree 1} {$degree <= $top} {incr degree} {
+        set coefficients [polynomial $xs $ys $degree $center]
+        set worst [residual $coefficients $center $xs $ys]
+        if {$best eq "" || $worst < [lindex $best 2]} {
+            set best [list $degree $coefficients $worst]
+        }
+        if {$worst <= $residual_bar} {
+            return [list $degree $coefficients $worst]
+        }
+    }
+    return $best
+}
+
+# Top plate after sampling v_sampled, each group's bottom plate then at its level
+proc characterise::top_plate {capacitances dummy parasitic v_sampled levels v_dummy} {
+    variable vcm
+    set total [expr {$dummy + $parasitic}]
+    set charge [expr {$dummy * ($v_dummy - $v_sampled)}]
+    foreach capacitance $capacitances level $levels {
+        set total [expr {$total + $capacitance}]
+        set charge [expr {$charge + $capacitance * ($level - $v_sampled)}]
+    }
+    return [expr {$vcm + $charge / $total}]
+}
+
+# Bottom-plate levels of an array holding a code
+proc characterise::code_levels {code} {
+    variable vrefp
+    variable vrefn
+    set levels {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend levels [expr {($code >> $bit) & 1 ? $vrefp : $vrefn}]
+    }
+    return $levels
+}
+
+# Supplies, references and the channel, driven by bench lines through 1 kohm
+proc characterise::bench_lines {root point} {
+    set vdd [dict get $point vdd]
+    set lines {}
+    lappend lines ".include [dict get $point header]"
+    lappend lines ".include [dict get $point netlist]"
+    lappend lines ".include [file join $root spice nerca_channel.spice]"
+    lappend lines ".include [file join $root benches lib bench_parts.sp]"
+    lappend lines "vvdd vdd 0 $vdd" "vvddpix vddpix 0 $vdd"
+    lappend lines "vrefp refp_source 0 $characterise::vrefp" "xrefp vrefp refp_source 0 bench_reference"
+    lappend lines "vrefn refn_source 0 $characterise::vrefn" "xrefn vrefn refn_source 0 bench_reference"
+    lappend lines "vvcm vcm_source 0 $characterise::vcm" "xvcm vcm vcm_source 0 bench_reference"
+    lappend lines "vvpix vpix_source 0 [dict get $point vpix]" "xvpix vpix vpix_source 0 bench_reference"
+    foreach line {col_rst sel pix_rst samp_p samp_n bot_p bot_n cmp_clk dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0} {
+        lappend lines "r$line ${line}_source $line 1k"
+    }
+    lappend lines "xchannel vdd vddpix 0 vpix vrefp vrefn vcm pd col col_rst sel pix_rst samp_p samp_n bot_p bot_n dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_clk cmp_out nerca_channel"
+    lappend lines "ccmp_out cmp_out 0 5f"
+    lappend lines "xphotodiode pd 0 bench_photodiode"
+
+    # both arrays hold code 8 off the column, so only the samples differ
+    foreach line {dac7 dac6 dac5 dac4 dac2 dac1 dac0} {
+        lappend lines "v$line ${line}_source 0 0"
+    }
+    lappend lines "vdac3 dac3_source 0 $vdd"
+    lappend lines ".option method=gear"
+    return $lines
+}
+
+# Piecewise-linear logic line from a list of high intervals, 1 ns edges
+proc characterise::pulses {name vdd intervals} {
+    set points [list 0 0]
+    foreach {start stop} $intervals {
+        lappend points $start 0 [expr {$start + 1e-9}] $vdd $stop $vdd [expr {$stop + 1e-9}] 0
+    }
+    return "v$name ${name}_source 0 pwl([join [lmap value $points {format %.6g $value}] { }])"
+}
+
+# Follower transfer: each level sampled on the P array, then on the N array
+# The pixel is reset first; before each later level the photocurrent lowers the photodiode
+# during the P array's column reset, and it is off through both sampling windows.
+proc characterise::follower_deck {root point deck} {
+    variable levels
+    variable level_step
+    variable pd_capacitance
+    set vdd [dict get $point vdd]
+    set period 500e-9
+    set first 1.2e-6
+    set stop [expr {$first + $levels * 4 * $period + 100e-9}]
+
+    set col_rst [list 0 $first]
+    set sel {}
+    set samp_p {}
+    set samp_n {}
+    set wave [list 0 0]
+    for {set level 0} {$level < $levels} {incr level} {
+        set start [expr {$first + $level * 4 * $period}]
+        lappend col_rst $start [expr {$start + $period}] [expr {$start + 2 * $period}] [expr {$start + 3 * $period}]
+        lappend sel [expr {$start + $period}] [expr {$start + 2 * $period}] [expr {$start + 3 * $period}] [expr {$start + 4 * $period}]
+        lappend samp_p $start [expr {$start + 2 * $period}]
+        lappend samp_n [expr {$start + 2 * $period}] [expr {$start + 4 * $period}]
+        if {$level > 0} {
+            set on [expr {$start + 10e-9}]
+            set off [expr {$start + $period - 50e-9}]
+            set current [expr {$pd_capacitance * $level_step / ($off - $on)}]
+            lappend wave $on 0 [expr {$on + 1e-9}] $current $off $current [expr {$off + 1e-9}] 0
+        }
+    }
+
+    set lines [list "* NERCA follower characterisation at [dict get $point corner]"]
+    lappend lines {*}[bench_lines $root $point]
+    lappend lines [pulses col_rst $vdd $col_rst] [pulses sel $vdd $sel]
+    lappend lines [pulses pix_rst $vdd [list 0.2e-6 [expr {$first - 100e-9}]]]
+    lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
+    lappend lines [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
+    lappend lines "vcmp_clk cmp_clk_source 0 0"
+    lappend lines "iphoto pd 0 pwl([join [lmap value $wave {format %.6g $value}] { }])"
+    lappend lines ".ic v(pd)=[dict get $point vpix]"
+
+    # one unit capacitor on a 1 V/us ramp
+    lappend lines "vunit unit 0 pwl(0 0 1u 1)"
+    lappend lines "xunit unit 0 $characterise::mim W=[dict get $point unit_width] L=[dict get $point unit_length] MF=1 m=1"
+
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "save v(pd) v(col) v(samp_p) v(samp_n) v(xchannel.samp_p_gb) v(xchannel.samp_n_gb) i(vunit)"
+    lappend lines "tran 5n $stop 0 20n"
+    lappend lines "meas tran unit_current avg i(vunit) from=0.2u to=0.8u"
+    set half [expr {$vdd / 2.0}]
+    for {set level 0} {$level < $levels} {incr level} {
+        set count [expr {$level + 1}]
+        lappend lines "meas tran pd_p_$level find v(pd) when v(samp_p)=$half fall=$count"
+        lappend lines "meas tran col_p_$level find v(col) when v(xchannel.samp_p_gb)=$half rise=$count"
+        lappend lines "meas tran pd_n_$level find v(pd) when v(samp_n)=$half fall=$count"
+        lappend lines "meas tran col_n_$level find v(col) when v(xchannel.samp_n_gb)=$half rise=$count"
+    }
+    lappend lines ".endc" ".end"
+    write_deck $deck $lines
+}
+
+# Comparator offset through the arrays: the column driven from the bench
+# Each trial samples the column on the P array, then the column stepped by the
+# trial's difference on the N array, and clocks the comparator once. The pixel
+# is held off with its photodiode at ground.
+proc characterise::offset_deck {root point deck level differences} {
+    set vdd [dict get $point vdd]
+    set period 500e-9
+    set first 0.2e-6
+    set stop [expr {$first + [llength $differences] * 3 * $period}]
+
+    set samp_p {}
+    set samp_n {}
+    set clock {}
+    set column [list 0 $level]
+    set index 0
+    foreach difference $differences {
+        set start [expr {$first + $index * 3 * $period}]
+        lappend samp_p $start [expr {$start + $period}]
+        lappend samp_n [expr {$start + $period}] [expr {$start + 2 * $period}]
+        lappend clock [expr {$start + 2.5 * $period}] [expr {$start + 3 * $period - 5e-9}]
+        lappend column [expr {$start + $period}] $level [expr {$start + $period + 1e-9}] [expr {$level + $difference}]
+        lappend column [expr {$start + 2 * $period + 10e-9}] [expr {$level + $difference}] [expr {$start + 2 * $period + 11e-9}] $level
+        incr index
+    }
+
+    set lines [list "* NERCA comparator offset through the arrays at [dict get $point corner]"]
+    lappend lines {*}[bench_lines $root $point]
+    lappend lines "vcol_rst col_rst_source 0 0" "vsel sel_source 0 0" "vpix_rst pix_rst_source 0 0"
+    lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
+    lappend lines [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
+    lappend lines [pulses cmp_clk $vdd $clock]
+    lappend lines "vcolumn column_source 0 pwl([join [lmap value $column {format %.9g $value}] { }])"
+    lappend lines "rcolumn column_source col 100"
+    lappend lines ".ic v(pd)=0"
+
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "save v(cmp_out) v(xchannel.topp) v(xchannel.topn)"
+    lappend lines "tran 5n $stop 0 20n"
+    set index 0
+    foreach difference $differences {
+        set at [expr {$first + ($index + 1) * 3 * $period - 10e-9}]
+        lappend lines "meas tran decision_$index find v(cmp_out) at=[format %.6g $at]"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    write_deck $deck $lines
+}
+
+proc characterise::write_deck {deck lines} {
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Column difference at which the decisions turn from low to high
+# The trials are evenly spaced. Near the edge a decision can come out either way
+# by a few microvolts of integration error, so the edge is placed by the count of
+# low decisions rather than by the first high one: with one clean turn the two agree.
+proc characterise::decision_edge {differences decisions half} {
+    set count [llength $differences]
+    if {$count != [llength $decisions] || $count < 2} {
+        error "decision edge needs one decision a difference, two or more"
+    }
+    set step [expr {([lindex $differences end] - [lindex $differences 0]) / ($count - 1)}]
+    if {$step <= 0} {
+        error "the differences must rise"
+    }
+    set lows 0
+    set index 0
+    foreach difference $differences decision $decisions {
+        if {![string is double -strict $decision]} {
+            error "decision '$decision' is not a number"
+        }
+        if {abs($difference - [lindex $differences 0] - $index * $step) > 1e-3 * $step} {
+            error "the differences must be evenly spaced"
+        }
+        if {$decision <= $half} {
+            incr lows
+        }
+        incr index
+    }
+    if {[lindex $decisions 0] > $half} {
+        error "the first trial at [format %.3g [lindex $differences 0]] V already decides high"
+    }
+    if {[lindex $decisions end] <= $half} {
+        error "no trial up to [format %.3g [lindex $differences end]] V decides high"
+    }
+    return [expr {[lindex $differences 0] + ($lows - 0.5) * $step}]
+}
+
+# Run the block runs at this point and write the model's parameters
+proc characterise::run {root point} {
+    variable levels
+    variable trials
+    variable trial_step
+    variable vrefp
+    variable vrefn
+    variable vcm
+    set dir [dict get $point dir]
+
+    # capacitances from the netlist
+    set cells [subcircuits [dict get $point netlist]]
+    set channel_cells [subcircuits [file join $root spice nerca_channel.spice]]
+    set cells [dict merge $cells $channel_cells]
+    lassign [array_units $cells nerca_hold] top_p units_p size_p
+    lassign [array_units $cells nerca_cdac] top_n units_n size_n
+    if {$size_p ne $size_n} {
+        error "the arrays' units differ: [join $size_p x] and [join $size_n x] um"
+    }
+    dict set point unit_width [lindex $size_p 0]
+    dict set point unit_length [lindex $size_p 1]
+    set parasitic_p [channel_net_parasitic $cells nerca_channel topp]
+    set parasitic_n [channel_net_parasitic $cells nerca_channel topn]
+    puts "characterise: P groups [dict values $units_p], N groups [dict values $units_n], unit [join $size_p x] um"
+    puts [format "characterise: top-plate capacitors in the netlist P %.2f fF, N %.2f fF" [expr {$parasitic_p * 1e15}] [expr {$parasitic_n * 1e15}]]
+
+    # follower transfer and unit capacitance
+    set deck [file join $dir follower_transfer.sp]
+    follower_deck $root $point $deck
+    puts "characterise: follower transfer at $levels levels"
+    lassign [spice::run $deck [file join $dir follower_transfer.log]] text follower_seconds
+    set names [list unit_current]
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend names pd_p_$level col_p_$level pd_n_$level col_n_$level
+    }
+    set values [spice::values $text $names]
+    set unit [expr {-[dict get $values unit_current] * 1e-6}]
+    if {$unit <= 0} {
+        error "the unit capacitor reads [format %.3g $unit] F"
+    }
+    set xs {}
+    set ys {}
+    for {set level 0} {$level < $levels} {incr level} {
+        foreach side {p n} {
+            lappend xs [dict get $values pd_${side}_$level]
+            lappend ys [dict get $values col_${side}_$level]
+        }
+    }
+    set reset_level [dict get $values pd_p_0]
+    set lowest_level [::tcl::mathfunc::min {*}$xs]
+    set center [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    lassign [follower_fit $xs $ys $center] degree coefficients residual
+    puts [format "characterise: follower degree %d, largest residual %.3f mV, reset level %.4f V" $degree [expr {$residual * 1e3}] $reset_level]
+
+    # capacitances of the groups
+    foreach side {p n} units [list $units_p $units_n] parasitic [list $parasitic_p $parasitic_n] {
+        set capacitance($side) {}
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend capacitance($side) [expr {[dict get $units B$bit] * $unit}]
+        }
+        set dummy($side) [expr {[dict get $units BD] * $unit}]
+        set stray($side) $parasitic
+    }
+
+    # comparator offset, at the column level of a quarter of the swing
+    set level [evaluate $coefficients $center [expr {$reset_level - 0.25}]]
+    set code8 [code_levels 8]
+    set top_p [top_plate $capacitance(p) $dummy(p) $stray(p) $level $code8 $vrefn]
+    set top_n [top_plate $capacitance(n) $dummy(n) $stray(n) $level $code8 $vrefn]
+    set attenuation [expr {$top_n - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + 1e-3}] $code8 $vrefn]}]
+    set expected [expr {($top_n - $top_p) / $attenuation * 1e-3}]
+    set differences {}
+    for {set trial 0} {$trial < $trials} {incr trial} {
+        lappend differences [expr {$expected + ($trial - ($trials - 1) / 2.0) * $trial_step}]
+    }
+    set deck [file join $dir comparator_offset.sp]
+    offset_deck $root $point $deck $level $differences
+    puts "characterise: comparator offset from $trials trials at a column of [format %.3f $level] V"
+    lassign [spice::run $deck [file join $dir comparator_offset.log]] text offset_seconds
+    set names {}
+    for {set trial 0} {$trial < $trials} {incr trial} {
+        lappend names decision_$trial
+    }
+    set values [spice::values $text $names]
+    set decisions [lmap name $names {dict get $values $name}]
+    set edge [decision_edge $differences $decisions [expr {[dict get $point vdd] / 2.0}]]
+    set offset [expr {[top_plate $capacitance(p) $dummy(p) $stray(p) $level $code8 $vrefn]
+                      - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + $edge}] $code8 $vrefn]}]
+    puts [format "characterise: decision edge at %.3f mV on the column (%.3f mV from the capacitances alone), %.3f mV at the comparator" \
+        [expr {$edge * 1e3}] [expr {$expected * 1e3}] [expr {$offset * 1e3}]]
+
+    # parameters
+    set parameters [file join $dir model_parameters.txt]
+    set channel [open $parameters w]
+    puts $channel "# NERCA model parameters at [dict get $point corner], written by benches/lib/characterise.tcl"
+    puts $channel "vrefp $vrefp"
+    puts $channel "vrefn $vrefn"
+    puts $channel "vcm $vcm"
+    puts $channel "follower_center $center"
+    puts $channel "follower_degree $degree"
+    set index 0
+    foreach coefficient $coefficients {
+        puts $channel "follower_coefficient_$index $coefficient"
+        incr index
+    }
+    foreach side {p n} {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            puts $channel "cap_${side}_$bit [lindex $capacitance($side) $bit]"
+        }
+        puts $channel "cap_${side}_dummy $dummy($side)"
+        puts $channel "cap_${side}_parasitic $stray($side)"
+    }
+    puts $channel "comparator_offset $offset"
+    close $channel
+
+    return [dict create parameters $parameters reset_level $reset_level lowest_level $lowest_level degree $degree \
+        residual $residual center $center coefficients $coefficients unit $unit \
+        offset $offset edge $edge cpu_s [expr {$follower_seconds + $offset_seconds}]]
+}

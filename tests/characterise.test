@@ -1,0 +1,107 @@
+# Netlist readers, polynomial fit and decision edge of the model's block runs
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {start pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib characterise.tcl]
+set cases [file join $here cases]
+
+proc femto {value} {
+    format %.2f [expr {$value * 1e15}]
+}
+
+# Numbers
+
+test number-suffixes {scale suffixes and plain numbers} -body {
+    lmap text {15f 2e-15 1.5p 3u 4.2 1meg} {format %.4g [characterise::number $text]}
+} -result {1.5e-14 2e-15 1.5e-12 3e-06 4.2 1e+06}
+
+test number-garbled {a word is not a number} -body {
+    characterise::number 15ff.x
+} -returnCodes error -match glob -result {*not a number*}
+
+# Netlist
+
+test array-units {units counted by bottom plate, either terminal order} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
+    lassign [characterise::array_units $cells nerca_hold] top counts size
+    list $top [dict get $counts B7] [dict get $counts B5] [dict get $counts B4] [dict get $counts BD] $size
+} -result {TOP 2 1 1 1 {1.3 1.3}}
+
+test array-missing-group {an array without one group fails} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
+    dict set cells broken [list {TOP} [lsearch -all -inline -not -glob [lindex [dict get $cells nerca_hold] 1] {XC6 *}]]
+    characterise::array_units $cells broken
+} -returnCodes error -match glob -result {*no unit on bottom plate B6*}
+
+test array-unknown-cell {a cell missing from the netlist fails} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
+    characterise::array_units $cells nerca_cdac
+} -returnCodes error -match glob -result {*no subcircuit nerca_cdac*}
+
+test top-plate-parasitic {capacitors on the top plate in every cell it reaches} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
+    list [femto [characterise::channel_net_parasitic $cells nerca_channel topp]] \
+        [femto [characterise::channel_net_parasitic $cells nerca_channel topn]]
+} -result {21.00 1.50}
+
+test netlist-missing {a missing netlist fails} -body {
+    characterise::subcircuits [file join $cases no_such_netlist.spice]
+} -returnCodes error -match glob -result {*cannot read netlist*}
+
+# Polynomial
+
+test polynomial-cubic {a cubic is recovered exactly} -body {
+    set xs {0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+    set ys [lmap x $xs {expr {0.2 + 0.8 * ($x - 0.8) - 0.1 * ($x - 0.8) ** 2 + 0.05 * ($x - 0.8) ** 3}}]
+    lmap value [characterise::polynomial $xs $ys 3 0.8] {format %.6f $value}
+} -result {0.200000 0.800000 -0.100000 0.050000}
+
+test follower-degree {the residual decides the degree} -body {
+    set xs {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
+    set line [lmap x $xs {expr {0.85 * $x - 0.3}}]
+    set bent [lmap x $xs {expr {0.85 * $x - 0.3 + 0.02 * ($x - 0.8) ** 2}}]
+    list [lindex [characterise::follower_fit $xs $line 0.8] 0] [lindex [characterise::follower_fit $xs $bent 0.8] 0]
+} -result {1 2}
+
+test follower-too-few {two points cannot decide a degree} -body {
+    characterise::follower_fit {0.5 0.6} {0.1 0.2} 0.55
+} -returnCodes error -match glob -result {*three points*}
+
+test polynomial-garbled {a point that is not a number fails} -body {
+    characterise::polynomial {0.5 x 0.7} {0.1 0.2 0.3} 1 0.6
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+
+# Decision edge
+
+test edge-between-trials {the edge lies half way between the last low and first high trial} -body {
+    format %.2f [characterise::decision_edge {-2 -1 0 1 2} {0 0 1.8 1.8 1.8} 0.9]
+} -result {-0.50}
+
+test edge-by-count {one decision flipped beside the edge still places it by the count of lows} -body {
+    list [format %.2f [characterise::decision_edge {-2 -1 0 1 2} {0 1.8 0 1.8 1.8} 0.9]] \
+        [format %.2f [characterise::decision_edge {-2 -1 0 1 2} {0 0 1.8 0 1.8} 0.9]]
+} -result {-0.50 0.50}
+
+test edge-uneven {unevenly spaced trials fail} -body {
+    characterise::decision_edge {-2 -1 0.5 1 2} {0 0 1.8 1.8 1.8} 0.9
+} -returnCodes error -match glob -result {*evenly spaced*}
+
+test edge-outside {no edge within the trials fails either way} -body {
+    list [catch {characterise::decision_edge {-1 0 1} {0 0 0} 0.9}] [catch {characterise::decision_edge {-1 0 1} {1.8 1.8 1.8} 0.9}]
+} -result {1 1}
+
+test edge-garbled {a decision that is not a number fails} -body {
+    characterise::decision_edge {-1 0 1} {0 nan? 1.8} 0.9
+} -returnCodes error -match glob -result {*not a number*}
+
+# Top plate
+
+test top-plate-charge {charge sharing of a step on one group} -body {
+    set capacitances {1e-15 0 0 0 0 0 0 0}
+    format %.4f [characterise::top_plate $capacitances 1e-15 2e-15 0.3 {0.5 0.3 0.3 0.3 0.3 0.3 0.3 0.3} 0.3]
+} -result {1.5000}
+
+cleanupTests
