@@ -26,6 +26,8 @@ module nerca_model (
     real cap_dummy [P:N];
     real cap_parasitic [P:N];
     real comparator_offset = 0.0;
+    real comparator_center = 1.45;
+    real comparator_slope = 0.0;
 
     // The P array holds its 8-unit group on VREFP for the dark pedestal.
     localparam logic [BITS-1:0] PEDESTAL_GROUP = 8'b0000_1000;
@@ -98,6 +100,10 @@ module nerca_model (
             cap_parasitic[N] = value;
         else if (name == "comparator_offset")
             comparator_offset = value;
+        else if (name == "comparator_center")
+            comparator_center = value;
+        else if (name == "comparator_slope")
+            comparator_slope = value;
         else begin
             for (int i = 0; i <= MAX_DEGREE; i++)
                 if (name == $sformatf("follower_coefficient_%0d", i)) begin
@@ -126,7 +132,7 @@ module nerca_model (
         // Require every name, the coefficients up to the degree among them
         required = '{"vrefp", "vrefn", "vcm", "follower_center", "follower_degree",
                      "cap_p_dummy", "cap_n_dummy", "cap_p_parasitic", "cap_n_parasitic",
-                     "comparator_offset"};
+                     "comparator_offset", "comparator_center", "comparator_slope"};
         for (int k = 0; k < BITS; k++) begin
             required.push_back($sformatf("cap_p_%0d", k));
             required.push_back($sformatf("cap_n_%0d", k));
@@ -238,10 +244,15 @@ module nerca_model (
         else
             topn = top_plate(N, dac);
 
+    // Comparator threshold, which moves with the inputs' common level
+    function automatic real threshold(real common);
+        return comparator_offset + comparator_slope * (common - comparator_center);
+    endfunction
+
     // Comparator with its SR latch
     initial cmp_out = 1'b0;
 
     always @(posedge cmp_clk)
-        cmp_out <= topp - topn > comparator_offset;
+        cmp_out <= topp - topn > threshold(topp);
 
 endmodule

@@ -50,6 +50,14 @@ test offset-moves-codes {a comparator offset of one LSB moves the codes} -body {
     run_model [edited "comparator_offset 0\n" "comparator_offset 0.001953125\n"]
 } -match regexp -result {^0 \{logic model: [1-9][0-9]* failed checks\}$}
 
+test slope-moves-codes {a threshold that moves with the common level moves the codes} -body {
+    run_model [edited "comparator_slope 0\n" "comparator_slope 0.02\n"]
+} -match regexp -result {^0 \{logic model: [1-9][0-9]* failed checks\}$}
+
+test center-alone-no-change {a centre without a slope moves nothing} -body {
+    run_model [edited "comparator_center 1.45\n" "comparator_center 0.9\n"]
+} -result {0 {logic model: 0 failed checks}}
+
 test follower-offset-cancels {a follower offset shifts both samples alike} -body {
     run_model [edited "follower_coefficient_0 0\n" "follower_coefficient_0 0.3\n"]
 } -result {0 {logic model: 0 failed checks}}

@@ -6,12 +6,14 @@ package provide nerca_characterise 1.0
 namespace eval characterise {
     # follower levels: photodiode steps below the reset level
     variable levels 10
-    variable level_step 0.1
+    variable level_step 0.085
+    variable least_column 0.05
     variable pd_capacitance 25.5e-15
 
     # comparator trials: column steps between the two samples
-    variable trial_step 0.2e-3
-    variable trials 13
+    variable trial_step 0.4e-3
+    variable trials 17
+    variable trial_cpu 0.0
 
     # polynomial degree: the least whose largest residual is under residual_bar
     variable residual_bar 0.1e-3
@@ -305,6 +307,18 @@ proc characterise::top_plate {capacitances dummy parasitic v_sampled levels v_du
     return [expr {$vcm + $charge / $total}]
 }
 
+# Sampled level that leaves the top plate at top once each bottom plate is at its level
+proc characterise::sampled_level {capacitances dummy parasitic top levels v_dummy} {
+    variable vcm
+    set total $dummy
+    set charge [expr {$dummy * $v_dummy}]
+    foreach capacitance $capacitances level $levels {
+        set total [expr {$total + $capacitance}]
+        set charge [expr {$charge + $capacitance * $level}]
+    }
+    return [expr {($charge - ($top - $vcm) * ($total + $parasitic)) / $total}]
+}
+
 # Bottom-plate levels of an array holding a code
 proc characterise::code_levels {code} {
     variable vrefp
@@ -317,7 +331,7 @@ proc characterise::code_levels {code} {
 }
 
 # Supplies, references and the channel, driven by bench lines through 1 kohm
-proc characterise::bench_lines {root point} {
+proc characterise::bench_lines {root point {own_dac6 0}} {
     set vdd [dict get $point vdd]
     set lines {}
     lappend lines ".include [dict get $point header]"
@@ -338,7 +352,9 @@ proc characterise::bench_lines {root point} {
 
     # both arrays hold code 8 off the column, so only the samples differ
     foreach line {dac7 dac6 dac5 dac4 dac2 dac1 dac0} {
-        lappend lines "v$line ${line}_source 0 0"
+        if {$line ne "dac6" || !$own_dac6} {
+            lappend lines "v$line ${line}_source 0 0"
+        }
     }
     lappend lines "vdac3 dac3_source 0 $vdd"
     lappend lines ".option method=gear"
@@ -354,43 +370,46 @@ proc characterise::pulses {name vdd intervals} {
     return "v$name ${name}_source 0 pwl([join [lmap value $points {format %.6g $value}] { }])"
 }
 
-# Follower transfer: each level sampled on the P array, then on the N array
-# The pixel is reset first; before each later level the photocurrent lowers the photodiode
-# during the P array's column reset, and it is off through both sampling windows.
-proc characterise::follower_deck {root point deck} {
+# Conversions without the search, one for each exposure
+# Each runs cycles 1 to 6 of a conversion and then holds the N array on code 8 and
+# on code 72, 64 units apart. The photocurrent lowers the photodiode from its reset
+# level during the P array's column reset and is off through both sampling windows.
+proc characterise::transfer_deck {root point deck} {
     variable levels
     variable level_step
     variable pd_capacitance
     set vdd [dict get $point vdd]
     set period 500e-9
     set first 1.2e-6
-    set stop [expr {$first + $levels * 4 * $period + 100e-9}]
+    set length [expr {8 * $period}]
+    set stop [expr {$first + $levels * $length + 100e-9}]
 
     set col_rst [list 0 $first]
     set sel {}
+    set pix_rst [list 0.2e-6 [expr {$first - 100e-9}]]
     set samp_p {}
     set samp_n {}
+    set dac6 {}
     set wave [list 0 0]
     for {set level 0} {$level < $levels} {incr level} {
-        set start [expr {$first + $level * 4 * $period}]
-        lappend col_rst $start [expr {$start + $period}] [expr {$start + 2 * $period}] [expr {$start + 3 * $period}]
-        lappend sel [expr {$start + $period}] [expr {$start + 2 * $period}] [expr {$start + 3 * $period}] [expr {$start + 4 * $period}]
-        lappend samp_p $start [expr {$start + 2 * $period}]
-        lappend samp_n [expr {$start + 2 * $period}] [expr {$start + 4 * $period}]
+        set start [expr {$first + $level * $length}]
+        foreach {name from to} {col_rst 0 1 col_rst 4 5 sel 1 2 sel 5 6 samp_p 0 2 samp_n 4 6 pix_rst 2.5 4 dac6 7 8} {
+            lappend $name [expr {$start + $from * $period}] [expr {$start + $to * $period}]
+        }
         if {$level > 0} {
             set on [expr {$start + 10e-9}]
             set off [expr {$start + $period - 50e-9}]
-            set current [expr {$pd_capacitance * $level_step / ($off - $on)}]
+            set current [expr {$pd_capacitance * $level * $level_step / ($off - $on)}]
             lappend wave $on 0 [expr {$on + 1e-9}] $current $off $current [expr {$off + 1e-9}] 0
         }
     }
 
-    set lines [list "* NERCA follower characterisation at [dict get $point corner]"]
-    lappend lines {*}[bench_lines $root $point]
-    lappend lines [pulses col_rst $vdd $col_rst] [pulses sel $vdd $sel]
-    lappend lines [pulses pix_rst $vdd [list 0.2e-6 [expr {$first - 100e-9}]]]
+    set lines [list "* NERCA transfer characterisation at [dict get $point corner]"]
+    lappend lines {*}[bench_lines $root $point 1]
+    lappend lines [pulses col_rst $vdd $col_rst] [pulses sel $vdd $sel] [pulses pix_rst $vdd $pix_rst]
     lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
     lappend lines [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
+    lappend lines [pulses dac6 $vdd $dac6]
     lappend lines "vcmp_clk cmp_clk_source 0 0"
     lappend lines "iphoto pd 0 pwl([join [lmap value $wave {format %.6g $value}] { }])"
     lappend lines ".ic v(pd)=[dict get $point vpix]"
@@ -400,16 +419,20 @@ proc characterise::follower_deck {root point deck} {
     lappend lines "xunit unit 0 $characterise::mim W=[dict get $point unit_width] L=[dict get $point unit_length] MF=1 m=1"
 
     lappend lines ".control" "set num_threads=1"
-    lappend lines "save v(pd) v(col) v(samp_p) v(samp_n) v(xchannel.samp_p_gb) v(xchannel.samp_n_gb) i(vunit)"
-    lappend lines "tran 5n $stop 0 20n"
+    lappend lines "save v(pd) v(col) v(samp_p) v(samp_n) v(xchannel.topp) v(xchannel.topn) i(vunit)"
+    lappend lines "tran 5n [format %.6g $stop] 0 20n"
     lappend lines "meas tran unit_current avg i(vunit) from=0.2u to=0.8u"
     set half [expr {$vdd / 2.0}]
     for {set level 0} {$level < $levels} {incr level} {
         set count [expr {$level + 1}]
+        set start [expr {$first + $level * $length}]
+        set held [format %.6g [expr {$start + 6.8 * $period}]]
+        set moved [format %.6g [expr {$start + 7.8 * $period}]]
         lappend lines "meas tran pd_p_$level find v(pd) when v(samp_p)=$half fall=$count"
-        lappend lines "meas tran col_p_$level find v(col) when v(xchannel.samp_p_gb)=$half rise=$count"
         lappend lines "meas tran pd_n_$level find v(pd) when v(samp_n)=$half fall=$count"
-        lappend lines "meas tran col_n_$level find v(col) when v(xchannel.samp_n_gb)=$half rise=$count"
+        lappend lines "meas tran top_p_$level find v(xchannel.topp) at=$held"
+        lappend lines "meas tran top_n_$level find v(xchannel.topn) at=$held"
+        lappend lines "meas tran top_moved_$level find v(xchannel.topn) at=$moved"
     }
     lappend lines ".endc" ".end"
     write_deck $deck $lines
@@ -470,9 +493,9 @@ proc characterise::write_deck {deck lines} {
 }
 
 # Column difference at which the decisions turn from low to high
-# The trials are evenly spaced. Near the edge a decision can come out either way
-# by a few microvolts of integration error, so the edge is placed by the count of
-# low decisions rather than by the first high one: with one clean turn the two agree.
+# The trials are evenly spaced. Near the edge a decision can also follow the one
+# before it, so the edge is placed by the count of low decisions rather than by the
+# first high one: with one clean turn the two agree.
 proc characterise::decision_edge {differences decisions half} {
     set count [llength $differences]
     if {$count != [llength $decisions] || $count < 2} {
@@ -505,15 +528,36 @@ proc characterise::decision_edge {differences decisions half} {
     return [expr {[lindex $differences 0] + ($lows - 0.5) * $step}]
 }
 
+# Comparator trials around a column difference, and the edge that they find
+proc characterise::trial_edge {root point stem level center step} {
+    variable trials
+    variable trial_cpu
+    set differences {}
+    set names {}
+    for {set trial 0} {$trial < $trials} {incr trial} {
+        lappend differences [expr {$center + ($trial - ($trials - 1) / 2.0) * $step}]
+        lappend names decision_$trial
+    }
+    offset_deck $root $point $stem.sp $level $differences
+    puts [format "characterise: %d comparator trials %.2f mV apart at a column of %.3f V" $trials [expr {$step * 1e3}] $level]
+    lassign [spice::run $stem.sp $stem.log] text seconds
+    set trial_cpu [expr {$trial_cpu + $seconds}]
+    set values [spice::values $text $names]
+    return [decision_edge $differences [lmap name $names {dict get $values $name}] [expr {[dict get $point vdd] / 2.0}]]
+}
+
 # Run the block runs at this point and write the model's parameters
 proc characterise::run {root point} {
     variable levels
+    variable least_column
+    variable trial_cpu
     variable trials
     variable trial_step
     variable vrefp
     variable vrefn
     variable vcm
     set dir [dict get $point dir]
+    set trial_cpu 0.0
 
     # capacitances from the netlist
     set cells [subcircuits [dict get $point netlist]]
@@ -531,70 +575,101 @@ proc characterise::run {root point} {
     puts "characterise: P groups [dict values $units_p], N groups [dict values $units_n], unit [join $size_p x] um"
     puts [format "characterise: top-plate capacitors in the netlist P %.2f fF, N %.2f fF" [expr {$parasitic_p * 1e15}] [expr {$parasitic_n * 1e15}]]
 
-    # follower transfer and unit capacitance
-    set deck [file join $dir follower_transfer.sp]
-    follower_deck $root $point $deck
-    puts "characterise: follower transfer at $levels levels"
-    lassign [spice::run $deck [file join $dir follower_transfer.log]] text follower_seconds
+    # conversions without the search, and the unit capacitance
+    set deck [file join $dir transfer.sp]
+    transfer_deck $root $point $deck
+    puts "characterise: $levels conversions without the search"
+    lassign [spice::run $deck [file join $dir transfer.log]] text transfer_seconds
     set names [list unit_current]
     for {set level 0} {$level < $levels} {incr level} {
-        lappend names pd_p_$level col_p_$level pd_n_$level col_n_$level
+        lappend names pd_p_$level pd_n_$level top_p_$level top_n_$level top_moved_$level
     }
     set values [spice::values $text $names]
     set unit [expr {-[dict get $values unit_current] * 1e-6}]
     if {$unit <= 0} {
         error "the unit capacitor reads [format %.3g $unit] F"
     }
-    set xs {}
-    set ys {}
-    for {set level 0} {$level < $levels} {incr level} {
-        foreach side {p n} {
-            lappend xs [dict get $values pd_${side}_$level]
-            lappend ys [dict get $values col_${side}_$level]
-        }
-    }
-    set reset_level [dict get $values pd_p_0]
-    set lowest_level [::tcl::mathfunc::min {*}$xs]
-    set center [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    lassign [follower_fit $xs $ys $center] degree coefficients residual
-    puts [format "characterise: follower degree %d, largest residual %.3f mV, reset level %.4f V" $degree [expr {$residual * 1e3}] $reset_level]
-
-    # capacitances of the groups
-    foreach side {p n} units [list $units_p $units_n] parasitic [list $parasitic_p $parasitic_n] {
+    foreach side {p n} units [list $units_p $units_n] {
         set capacitance($side) {}
         for {set bit 0} {$bit < 8} {incr bit} {
             lappend capacitance($side) [expr {[dict get $units B$bit] * $unit}]
         }
         set dummy($side) [expr {[dict get $units BD] * $unit}]
-        set stray($side) $parasitic
     }
 
-    # comparator offset, at the column level of a quarter of the swing
-    set level [evaluate $coefficients $center [expr {$reset_level - 0.25}]]
+    # top-plate parasitic from the N array's step of 64 units, the netlist's P-N difference kept
+    # The step also holds the comparator's input and the samplers' junctions, which the
+    # netlist carries as devices and not as capacitors.
+    set steps {}
+    for {set level 0} {$level < $levels} {incr level} {
+        lappend steps [expr {[dict get $values top_moved_$level] - [dict get $values top_n_$level]}]
+    }
+    set step [expr {[::tcl::mathop::+ {*}$steps] / $levels}]
+    if {$step <= 0} {
+        error "the N top plate did not rise when bit 6 was set"
+    }
+    set total_n [expr {[::tcl::mathop::+ {*}$capacitance(n)] + $dummy(n)}]
+    set stray(n) [expr {[lindex $capacitance(n) 6] * ($vrefp - $vrefn) / $step - $total_n}]
+    set stray(p) [expr {$stray(n) + $parasitic_p - $parasitic_n}]
+    if {$stray(n) < 0 || $stray(p) < 0} {
+        error [format "the step of bit 6 gives a negative top-plate parasitic (%.2f fF)" [expr {$stray(n) * 1e15}]]
+    }
+    puts [format "characterise: top-plate parasitic P %.2f fF, N %.2f fF from the step of bit 6" [expr {$stray(p) * 1e15}] [expr {$stray(n) * 1e15}]]
+
+    # follower transfer: the level the P array holds, read back from its top plate
     set code8 [code_levels 8]
-    set top_p [top_plate $capacitance(p) $dummy(p) $stray(p) $level $code8 $vrefn]
-    set top_n [top_plate $capacitance(n) $dummy(n) $stray(n) $level $code8 $vrefn]
-    set attenuation [expr {$top_n - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + 1e-3}] $code8 $vrefn]}]
-    set expected [expr {($top_n - $top_p) / $attenuation * 1e-3}]
+    # Levels that leave the column near ground lie past full scale, where the follower is
+    # cut off, and are left out of the fit.
+    set xs {}
+    set ys {}
+    set reset_levels {}
+    for {set level 0} {$level < $levels} {incr level} {
+        set held [sampled_level $capacitance(p) $dummy(p) $stray(p) [dict get $values top_p_$level] $code8 $vrefn]
+        if {$held >= $least_column} {
+            lappend xs [dict get $values pd_p_$level]
+            lappend ys $held
+        }
+        lappend reset_levels [dict get $values pd_n_$level]
+    }
+    if {[llength $xs] < $levels - 2} {
+        error "only [llength $xs] of $levels levels leave the column above [format %.3f $least_column] V"
+    }
+    set reset_level [expr {[::tcl::mathop::+ {*}$reset_levels] / $levels}]
+    set lowest_level [::tcl::mathfunc::min {*}$xs]
+    set center [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    lassign [follower_fit $xs $ys $center] degree coefficients residual
+    puts [format "characterise: follower degree %d over %d levels, largest residual %.3f mV, reset level %.4f V" \
+        $degree [llength $xs] [expr {$residual * 1e3}] $reset_level]
+
+    # the N array's reset sample against what the P array's transfer gives it
     set differences {}
-    for {set trial 0} {$trial < $trials} {incr trial} {
-        lappend differences [expr {$expected + ($trial - ($trials - 1) / 2.0) * $trial_step}]
+    for {set level 0} {$level < $levels} {incr level} {
+        set held [evaluate $coefficients $center [dict get $values pd_n_$level]]
+        lappend differences [expr {[dict get $values top_n_$level] - [top_plate $capacitance(n) $dummy(n) $stray(n) $held $code8 $vrefn]}]
     }
-    set deck [file join $dir comparator_offset.sp]
-    offset_deck $root $point $deck $level $differences
-    puts "characterise: comparator offset from $trials trials at a column of [format %.3f $level] V"
-    lassign [spice::run $deck [file join $dir comparator_offset.log]] text offset_seconds
-    set names {}
-    for {set trial 0} {$trial < $trials} {incr trial} {
-        lappend names decision_$trial
+    set reset_sample [expr {[::tcl::mathop::+ {*}$differences] / $levels}]
+    puts [format "characterise: N top plate %.3f mV above the P array's transfer at the reset level" [expr {$reset_sample * 1e3}]]
+
+    # comparator threshold near the dark and near the full-scale column, through the arrays
+    set dark_column [evaluate $coefficients $center $reset_level]
+    set commons {}
+    set thresholds {}
+    foreach name {dark bright} below {0.03 0.45} {
+        set level [expr {$dark_column - $below}]
+        set top_p [top_plate $capacitance(p) $dummy(p) $stray(p) $level $code8 $vrefn]
+        set top_n [top_plate $capacitance(n) $dummy(n) $stray(n) $level $code8 $vrefn]
+        set attenuation [expr {$top_n - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + 1e-3}] $code8 $vrefn]}]
+        set expected [expr {($top_n - $top_p) / $attenuation * 1e-3}]
+        set edge [trial_edge $root $point [file join $dir comparator_$name] $level $expected $trial_step]
+        set threshold [expr {$top_p - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + $edge}] $code8 $vrefn]}]
+        puts [format "characterise: %s edge at %.3f mV on the column (%.3f mV from the capacitances alone), threshold %.3f mV at a common level of %.3f V" \
+            $name [expr {$edge * 1e3}] [expr {$expected * 1e3}] [expr {$threshold * 1e3}] $top_p]
+        lappend commons $top_p
+        lappend thresholds [expr {$threshold + $reset_sample}]
     }
-    set values [spice::values $text $names]
-    set decisions [lmap name $names {dict get $values $name}]
-    set edge [decision_edge $differences $decisions [expr {[dict get $point vdd] / 2.0}]]
-    set offset [expr {[top_plate $capacitance(p) $dummy(p) $stray(p) $level $code8 $vrefn]
-                      - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + $edge}] $code8 $vrefn]}]
-    puts [format "characterise: decision edge at %.3f mV on the column (%.3f mV from the capacitances alone), %.3f mV at the comparator" \
-        [expr {$edge * 1e3}] [expr {$expected * 1e3}] [expr {$offset * 1e3}]]
+    set comparator_center [expr {([lindex $commons 0] + [lindex $commons 1]) / 2.0}]
+    set offset [expr {([lindex $thresholds 0] + [lindex $thresholds 1]) / 2.0}]
+    set slope [expr {([lindex $thresholds 1] - [lindex $thresholds 0]) / ([lindex $commons 1] - [lindex $commons 0])}]
 
     # parameters
     set parameters [file join $dir model_parameters.txt]
@@ -618,9 +693,12 @@ proc characterise::run {root point} {
         puts $channel "cap_${side}_parasitic $stray($side)"
     }
     puts $channel "comparator_offset $offset"
+    puts $channel "comparator_center $comparator_center"
+    puts $channel "comparator_slope $slope"
     close $channel
 
     return [dict create parameters $parameters reset_level $reset_level lowest_level $lowest_level degree $degree \
         residual $residual center $center coefficients $coefficients unit $unit \
-        offset $offset edge $edge cpu_s [expr {$follower_seconds + $offset_seconds}]]
+        offset $offset slope $slope reset_sample $reset_sample parasitic_p $stray(p) parasitic_n $stray(n) \
+        cpu_s [expr {$transfer_seconds + $trial_cpu}]]
 }

@@ -119,3 +119,34 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 **d_cosim bit order.** d_cosim takes each vector most significant bit first. The bench lists the inputs as cmp_out, rst_n, clk and the outputs from out_vec[24] down.
 
 **No reset edge in Icarus.** A `logic rst_n = 1'b0` initialiser makes no falling edge, so the asynchronous reset took effect only at the next clock edge. The testbench starts rst_n unknown and drives it low at 10 ns.
+
+**Icarus static initialisers in a procedural block.** Written as `int index = started - 2;` inside an `always` block, the index was set once at time 0 and then went stale, with only a warning, so most checks of the logic bench went wrong. The bench now declares and assigns in two statements, and benches/logic.tcl fails on any compiler message.
+
+**Icarus string compares in a case.** A `case` on a string printed "VVP ERROR: %cmp/u operand width mismatch" while running and still exited 0. The model compares parameter names in an if chain, and benches/logic.tcl fails on any VVP ERROR, FATAL, ERROR or warning line.
+
+**Arrays in Icarus.** Icarus has no associative arrays and passes no unpacked array to a function, so the model keeps each capacitance in an array indexed by side (P or N).
+
+**A dark input on a code edge.** With zero swing and ideal parameters the N array at trial code 8 matches the P array exactly, so TOPP - TOPN is 0 and the comparator rejects the tie. An ideal dark conversion gives 7, and code 8 holds for any swing above 0 and up to 1 LSB. The self-checking bench's dark input carries a quarter LSB of swing.
+
+## Controller flow
+
+**Delay cells on the ports.** The stock flow's port buffering put a clkdlybuf4s15_1 on 2 inputs and 25 outputs. flow/config.mk names sky130_fd_sc_hd__buf_2 for port buffers.
+
+**Switching activity on the ports alone.** With the gate-level testbench dumping only the netlist's top level, OpenROAD annotated 28 pins and left 543 without activity. The testbench now dumps one level deeper, to the cells' pins, and the flow bench fails if any pin other than a clock pin has no activity.
+
+**Empty router report at zero violations.** The detailed router writes an empty DRC report when it finishes clean, so an empty file cannot be told from a lost one. The flow bench reads the DRC markers of the routed database and checks them against the router's own count.
+
+**Controller energy above the channel's.** The routed controller takes 46 pJ a conversion at tt_025C_1v80 (6.57 uW over 7 us, flow bench, gate-level activity of one conversion), four times the channel's 11.5 pJ. The clock tree and the 40 flip-flops take most of it. The specification reports this figure apart from the channel's 30 pJ, and no row bounds it. Gating the clocks of dac, trial and code, which change only in the search and at the last cycle, is the first change to try. It was not made here.
+
+## Model
+
+**Top-plate parasitic from capacitors alone.** The first characterisation took each top plate's parasitic from the capacitors in the netlist (21.4 fF on TOPP, 20.5 fF on TOPN) and the follower's transfer from the column voltage at the sampler's edge. The model's codes then ran up to 2 LSB below the transistors' near full scale at tt, -40 C (channel bench, extracted core). The top plates read 1.9 to 5.6 mV above the model's, because the comparator's input devices and the samplers' junctions load them as devices and not as capacitors. The characterisation now sets the N array's parasitic from the top plate's step when bit 6 is set (about 40 fF), keeps the netlist's P-N difference, and reads the follower's transfer back from the P array's top plate, so the model's top plates equal the transistors' at code 8.
+
+**Reset sample above the signal sample.** At the reset level the N top plate sits 1.5 to 1.6 mV above what the P array's transfer gives it, at every point. The reset sample follows the pixel reset by 1 us, while the signal sample follows an exposure. The characterisation runs cycles 1 to 6 of a conversion for each exposure and adds this difference to the comparator's threshold.
+
+**Comparator threshold that depends on the decision before.** Trials that sample both arrays from a driven column and clock the comparator once showed thresholds that move with the common level of the inputs (up to 2.7 mV between a dark and a full-scale column at ff_hot, -40 C) and with the previous decision. At tt, -40 C with a dark column the threshold was 2.1 mV lower after a high decision than after a low one, and at tt, 85 C decisions came out against 1.8 mV of input, with the StrongARM's latch turning against the input pair's lead. The transistor ramp at tt, 85 C reads 8 and then 10 for two dark conversions in a row. The characterisation places each threshold by the count of low decisions in 17 rising trials 0.4 mV apart, near a dark and near a full-scale column, and the model's threshold moves linearly with the common level between them. The model has no memory of the previous decision, so one code of disagreement remains at most points. The comparator's history dependence is left for its next revision.
+
+**Follower fit past full scale.** With exposures up to 0.77 V the brightest levels at ff_hot, -40 C left the column near ground, where the follower is cut off, and the fit's residual rose to 1.2 mV. Levels whose held column is under 50 mV lie past full scale at every point and are left out of the fit.
+
+**Decisions that fall again.** The first comparator trials required the decisions to rise once along the rising column difference and failed where one decision beside the edge came out the other way. The edge is now placed by the count of low decisions, which gives the same edge for a clean turn.
+
