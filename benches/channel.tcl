@@ -60,8 +60,10 @@ puts $channel ".include [dict get $point netlist]"
 puts $channel [controller::bench_text $root $dir $vdd [dict get $point vpix]]
 puts $channel "iphoto pd 0 pwl([join $wave { }])"
 puts $channel ".ic v(pd)=[dict get $point vpix]"
-# Trapezoidal integration rings on the floating top plates of the extracted core
-puts $channel ".option method=gear"
+# Trapezoidal integration rings on the floating top plates of the extracted core, and
+# at the default tolerance of 1e-3 the comparator's decisions within 2.5 mV of its
+# threshold came out either way at ff_hot, -40 C
+puts $channel ".option method=gear reltol=1e-4"
 puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(xchannel.topp) v(xchannel.topn) v(vdd) v(vddpix) i(vvdd) i(vvddpix) v(refp_source) v(refn_source) v(vcm_source) v(vpix_source) i(vrefp) i(vrefn) i(vvcm) i(vvpix)"
 puts $channel ".control"
 puts $channel "set num_threads=1"

@@ -11,8 +11,8 @@ namespace eval characterise {
     variable pd_capacitance 25.5e-15
 
     # comparator trials: column steps between the two samples
-    variable trial_step 0.4e-3
-    variable trials 17
+    variable trial_step 0.25e-3
+    variable trials 13
     variable trial_cpu 0.0
 
     # polynomial degree: the least whose largest residual is under residual_bar
@@ -357,7 +357,9 @@ proc characterise::bench_lines {root point {own_dac6 0}} {
         }
     }
     lappend lines "vdac3 dac3_source 0 $vdd"
-    lappend lines ".option method=gear"
+    # Tighter than the default tolerance, because at 1e-3 the comparator's decisions
+    # within 2.5 mV of its threshold came out either way at ff_hot, -40 C.
+    lappend lines ".option method=gear reltol=1e-4"
     return $lines
 }
 
@@ -438,15 +440,18 @@ proc characterise::transfer_deck {root point deck} {
     write_deck $deck $lines
 }
 
-# Comparator offset through the arrays: the column driven from the bench
+# Comparator trials through the arrays, the column driven from the bench
 # Each trial samples the column on the P array, then the column stepped by the
-# trial's difference on the N array, and clocks the comparator once. The pixel
-# is held off with its photodiode at ground.
+# trial's difference on the N array, 250 ns each, and clocks the comparator once in
+# the second half of a 500 ns cycle, as in the search. The pixel is held off with its
+# photodiode at ground.
 proc characterise::offset_deck {root point deck level differences} {
     set vdd [dict get $point vdd]
-    set period 500e-9
+    set sample 250e-9
+    set cycle 500e-9
+    set length [expr {2 * $sample + $cycle}]
     set first 0.2e-6
-    set stop [expr {$first + [llength $differences] * 3 * $period}]
+    set stop [expr {$first + [llength $differences] * $length}]
 
     set samp_p {}
     set samp_n {}
@@ -454,16 +459,17 @@ proc characterise::offset_deck {root point deck level differences} {
     set column [list 0 $level]
     set index 0
     foreach difference $differences {
-        set start [expr {$first + $index * 3 * $period}]
-        lappend samp_p $start [expr {$start + $period}]
-        lappend samp_n [expr {$start + $period}] [expr {$start + 2 * $period}]
-        lappend clock [expr {$start + 2.5 * $period}] [expr {$start + 3 * $period - 5e-9}]
-        lappend column [expr {$start + $period}] $level [expr {$start + $period + 1e-9}] [expr {$level + $difference}]
-        lappend column [expr {$start + 2 * $period + 10e-9}] [expr {$level + $difference}] [expr {$start + 2 * $period + 11e-9}] $level
+        set start [expr {$first + $index * $length}]
+        set held [expr {$start + 2 * $sample}]
+        lappend samp_p $start [expr {$start + $sample}]
+        lappend samp_n [expr {$start + $sample}] $held
+        lappend clock [expr {$held + $cycle / 2}] [expr {$held + $cycle - 5e-9}]
+        lappend column [expr {$start + $sample}] $level [expr {$start + $sample + 1e-9}] [expr {$level + $difference}]
+        lappend column [expr {$held + 10e-9}] [expr {$level + $difference}] [expr {$held + 11e-9}] $level
         incr index
     }
 
-    set lines [list "* NERCA comparator offset through the arrays at [dict get $point corner]"]
+    set lines [list "* NERCA comparator trials through the arrays at [dict get $point corner]"]
     lappend lines {*}[bench_lines $root $point]
     lappend lines "vcol_rst col_rst_source 0 0" "vsel sel_source 0 0" "vpix_rst pix_rst_source 0 0"
     lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
@@ -475,10 +481,10 @@ proc characterise::offset_deck {root point deck level differences} {
 
     lappend lines ".control" "set num_threads=1"
     lappend lines "save v(cmp_out) v(xchannel.topp) v(xchannel.topn)"
-    lappend lines "tran 5n $stop 0 20n"
+    lappend lines "tran 5n [format %.6g $stop] 0 20n"
     set index 0
     foreach difference $differences {
-        set at [expr {$first + ($index + 1) * 3 * $period - 10e-9}]
+        set at [expr {$first + ($index + 1) * $length - 10e-9}]
         lappend lines "meas tran decision_$index find v(cmp_out) at=[format %.6g $at]"
         incr index
     }
@@ -528,20 +534,26 @@ proc characterise::decision_edge {differences decisions half} {
     return [expr {[lindex $differences 0] + ($lows - 0.5) * $step}]
 }
 
-# Comparator trials around a column difference, and the edge that they find
+# Comparator trials around a column difference in rising order, and the edge that they find
 proc characterise::trial_edge {root point stem level center step} {
     variable trials
     variable trial_cpu
     set differences {}
-    set names {}
     for {set trial 0} {$trial < $trials} {incr trial} {
         lappend differences [expr {$center + ($trial - ($trials - 1) / 2.0) * $step}]
-        lappend names decision_$trial
     }
-    offset_deck $root $point $stem.sp $level $differences
+
+    # The first decision after the start comes out low whatever the input, so two
+    # trials at the first difference lead the sweep and are not counted.
+    set warm 2
+    offset_deck $root $point $stem.sp $level [concat [lrepeat $warm [lindex $differences 0]] $differences]
     puts [format "characterise: %d comparator trials %.2f mV apart at a column of %.3f V" $trials [expr {$step * 1e3}] $level]
     lassign [spice::run $stem.sp $stem.log] text seconds
     set trial_cpu [expr {$trial_cpu + $seconds}]
+    set names {}
+    for {set trial 0} {$trial < $trials} {incr trial} {
+        lappend names decision_[expr {$trial + $warm}]
+    }
     set values [spice::values $text $names]
     return [decision_edge $differences [lmap name $names {dict get $values $name}] [expr {[dict get $point vdd] / 2.0}]]
 }
@@ -661,12 +673,14 @@ proc characterise::run {root point} {
         set attenuation [expr {$top_n - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + 1e-3}] $code8 $vrefn]}]
         set expected [expr {($top_n - $top_p) / $attenuation * 1e-3}]
         set edge [trial_edge $root $point [file join $dir comparator_$name] $level $expected $trial_step]
-        set threshold [expr {$top_p - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + $edge}] $code8 $vrefn]}]
-        puts [format "characterise: %s edge at %.3f mV on the column (%.3f mV from the capacitances alone), threshold %.3f mV at a common level of %.3f V" \
+        set threshold [expr {$top_p + $reset_sample - [top_plate $capacitance(n) $dummy(n) $stray(n) [expr {$level + $edge}] $code8 $vrefn]}]
+        puts [format "characterise: %s edge at %.3f mV on the column (%.3f mV from the capacitances alone), threshold %.3f mV at %.3f V" \
             $name [expr {$edge * 1e3}] [expr {$expected * 1e3}] [expr {$threshold * 1e3}] $top_p]
         lappend commons $top_p
-        lappend thresholds [expr {$threshold + $reset_sample}]
+        lappend thresholds $threshold
     }
+
+    # threshold linear in the common level
     set comparator_center [expr {([lindex $commons 0] + [lindex $commons 1]) / 2.0}]
     set offset [expr {([lindex $thresholds 0] + [lindex $thresholds 1]) / 2.0}]
     set slope [expr {([lindex $thresholds 1] - [lindex $thresholds 0]) / ([lindex $commons 1] - [lindex $commons 0])}]
