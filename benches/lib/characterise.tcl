@@ -11,8 +11,8 @@ namespace eval characterise {
     variable pd_capacitance 25.5e-15
 
     # comparator trials: column steps between the two samples
-    variable trial_step 0.25e-3
-    variable trials 13
+    variable trial_step 0.4e-3
+    variable trials 7
     variable trial_cpu 0.0
 
     # polynomial degree: the least whose largest residual is under residual_bar
@@ -372,10 +372,12 @@ proc characterise::pulses {name vdd intervals} {
     return "v$name ${name}_source 0 pwl([join [lmap value $points {format %.6g $value}] { }])"
 }
 
-# Conversions without the search, one for each exposure
-# Each runs cycles 1 to 6 of a conversion and then holds the N array on code 8 and
-# on code 72, 64 units apart. The photocurrent lowers the photodiode from its reset
-# level during the P array's column reset and is off through both sampling windows.
+# Signal samples without the search, one for each exposure
+# The first level runs cycles 1 to 6 of a conversion, holds the N array on code 8
+# for a cycle and on code 72, 64 units higher, for one more. Each later level takes
+# the column reset, the signal sample and the pixel reset alone. The photocurrent
+# lowers the photodiode from its reset level during the P array's column reset and
+# is off through the sampling window.
 proc characterise::transfer_deck {root point deck} {
     variable levels
     variable level_step
@@ -383,19 +385,22 @@ proc characterise::transfer_deck {root point deck} {
     set vdd [dict get $point vdd]
     set period 500e-9
     set first 1.2e-6
-    set length [expr {8 * $period}]
-    set stop [expr {$first + $levels * $length + 100e-9}]
+    set stop [expr {[level_start $levels $first $period] + 100e-9}]
 
     set col_rst [list 0 $first]
     set sel {}
     set pix_rst [list 0.2e-6 [expr {$first - 100e-9}]]
     set samp_p {}
     set samp_n {}
-    set dac6 {}
+    set dac6 [list [expr {$first + 7 * $period}] [expr {$first + 8 * $period}]]
     set wave [list 0 0]
     for {set level 0} {$level < $levels} {incr level} {
-        set start [expr {$first + $level * $length}]
-        foreach {name from to} {col_rst 0 1 col_rst 4 5 sel 1 2 sel 5 6 samp_p 0 2 samp_n 4 6 pix_rst 2.5 4 dac6 7 8} {
+        set start [level_start $level $first $period]
+        set steps {col_rst 0 1 sel 1 2 samp_p 0 2 pix_rst 2.5 4}
+        if {$level == 0} {
+            lappend steps col_rst 4 5 sel 5 6 samp_n 4 6
+        }
+        foreach {name from to} $steps {
             lappend $name [expr {$start + $from * $period}] [expr {$start + $to * $period}]
         }
         if {$level > 0} {
@@ -426,29 +431,25 @@ proc characterise::transfer_deck {root point deck} {
     lappend lines "meas tran unit_current avg i(vunit) from=0.2u to=0.8u"
     set half [expr {$vdd / 2.0}]
     for {set level 0} {$level < $levels} {incr level} {
-        set count [expr {$level + 1}]
-        set start [expr {$first + $level * $length}]
-        set held [format %.6g [expr {$start + 6.8 * $period}]]
-        set moved [format %.6g [expr {$start + 7.8 * $period}]]
-        lappend lines "meas tran pd_p_$level find v(pd) when v(samp_p)=$half fall=$count"
-        lappend lines "meas tran pd_n_$level find v(pd) when v(samp_n)=$half fall=$count"
-        lappend lines "meas tran top_p_$level find v(xchannel.topp) at=$held"
-        lappend lines "meas tran top_n_$level find v(xchannel.topn) at=$held"
-        lappend lines "meas tran top_moved_$level find v(xchannel.topn) at=$moved"
+        set held [expr {[level_start $level $first $period] + ($level == 0 ? 6.8 : 3.8) * $period}]
+        lappend lines "meas tran pd_p_$level find v(pd) when v(samp_p)=$half fall=[expr {$level + 1}]"
+        lappend lines "meas tran top_p_$level find v(xchannel.topp) at=[format %.6g $held]"
     }
+    lappend lines "meas tran pd_n find v(pd) when v(samp_n)=$half fall=1"
+    lappend lines "meas tran top_n find v(xchannel.topn) at=[format %.6g [expr {$first + 6.8 * $period}]]"
+    lappend lines "meas tran top_moved find v(xchannel.topn) at=[format %.6g [expr {$first + 7.8 * $period}]]"
     lappend lines ".endc" ".end"
     write_deck $deck $lines
 }
 
 # Comparator trials through the arrays, the column driven from the bench
 # Each trial samples the column on the P array, then the column stepped by the
-# trial's difference on the N array, 250 ns each, and clocks the comparator once in
-# the second half of a 500 ns cycle, as in the search. The pixel is held off with its
-# photodiode at ground.
+# trial's difference on the N array, 150 ns each, and clocks the comparator once in
+# the second half of a 300 ns cycle. The pixel is held off with its photodiode at ground.
 proc characterise::offset_deck {root point deck level differences} {
     set vdd [dict get $point vdd]
-    set sample 250e-9
-    set cycle 500e-9
+    set sample 150e-9
+    set cycle 300e-9
     set length [expr {2 * $sample + $cycle}]
     set first 0.2e-6
     set stop [expr {$first + [llength $differences] * $length}]
@@ -490,6 +491,11 @@ proc characterise::offset_deck {root point deck level differences} {
     }
     lappend lines ".endc" ".end"
     write_deck $deck $lines
+}
+
+# Start of a level: the first takes 8 cycles, each later one 4
+proc characterise::level_start {level first period} {
+    expr {$first + ($level > 0 ? 8 + 4 * ($level - 1) : 0) * $period}
 }
 
 proc characterise::write_deck {deck lines} {
@@ -543,9 +549,9 @@ proc characterise::trial_edge {root point stem level center step} {
         lappend differences [expr {$center + ($trial - ($trials - 1) / 2.0) * $step}]
     }
 
-    # The first decision after the start comes out low whatever the input, so two
-    # trials at the first difference lead the sweep and are not counted.
-    set warm 2
+    # The first decision after the start comes out low whatever the input, so one
+    # trial at the first difference leads the sweep and is not counted.
+    set warm 1
     offset_deck $root $point $stem.sp $level [concat [lrepeat $warm [lindex $differences 0]] $differences]
     puts [format "characterise: %d comparator trials %.2f mV apart at a column of %.3f V" $trials [expr {$step * 1e3}] $level]
     lassign [spice::run $stem.sp $stem.log] text seconds
@@ -592,9 +598,9 @@ proc characterise::run {root point} {
     transfer_deck $root $point $deck
     puts "characterise: $levels conversions without the search"
     lassign [spice::run $deck [file join $dir transfer.log]] text transfer_seconds
-    set names [list unit_current]
+    set names [list unit_current pd_n top_n top_moved]
     for {set level 0} {$level < $levels} {incr level} {
-        lappend names pd_p_$level pd_n_$level top_p_$level top_n_$level top_moved_$level
+        lappend names pd_p_$level top_p_$level
     }
     set values [spice::values $text $names]
     set unit [expr {-[dict get $values unit_current] * 1e-6}]
@@ -612,11 +618,7 @@ proc characterise::run {root point} {
     # top-plate parasitic from the N array's step of 64 units, the netlist's P-N difference kept
     # The step also holds the comparator's input and the samplers' junctions, which the
     # netlist carries as devices and not as capacitors.
-    set steps {}
-    for {set level 0} {$level < $levels} {incr level} {
-        lappend steps [expr {[dict get $values top_moved_$level] - [dict get $values top_n_$level]}]
-    }
-    set step [expr {[::tcl::mathop::+ {*}$steps] / $levels}]
+    set step [expr {[dict get $values top_moved] - [dict get $values top_n]}]
     if {$step <= 0} {
         error "the N top plate did not rise when bit 6 was set"
     }
@@ -634,19 +636,17 @@ proc characterise::run {root point} {
     # cut off, and are left out of the fit.
     set xs {}
     set ys {}
-    set reset_levels {}
     for {set level 0} {$level < $levels} {incr level} {
         set held [sampled_level $capacitance(p) $dummy(p) $stray(p) [dict get $values top_p_$level] $code8 $vrefn]
         if {$held >= $least_column} {
             lappend xs [dict get $values pd_p_$level]
             lappend ys $held
         }
-        lappend reset_levels [dict get $values pd_n_$level]
     }
     if {[llength $xs] < $levels - 2} {
         error "only [llength $xs] of $levels levels leave the column above [format %.3f $least_column] V"
     }
-    set reset_level [expr {[::tcl::mathop::+ {*}$reset_levels] / $levels}]
+    set reset_level [dict get $values pd_n]
     set lowest_level [::tcl::mathfunc::min {*}$xs]
     set center [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
     lassign [follower_fit $xs $ys $center] degree coefficients residual
@@ -654,12 +654,8 @@ proc characterise::run {root point} {
         $degree [llength $xs] [expr {$residual * 1e3}] $reset_level]
 
     # the N array's reset sample against what the P array's transfer gives it
-    set differences {}
-    for {set level 0} {$level < $levels} {incr level} {
-        set held [evaluate $coefficients $center [dict get $values pd_n_$level]]
-        lappend differences [expr {[dict get $values top_n_$level] - [top_plate $capacitance(n) $dummy(n) $stray(n) $held $code8 $vrefn]}]
-    }
-    set reset_sample [expr {[::tcl::mathop::+ {*}$differences] / $levels}]
+    set held [evaluate $coefficients $center $reset_level]
+    set reset_sample [expr {[dict get $values top_n] - [top_plate $capacitance(n) $dummy(n) $stray(n) $held $code8 $vrefn]}]
     puts [format "characterise: N top plate %.3f mV above the P array's transfer at the reset level" [expr {$reset_sample * 1e3}]]
 
     # comparator threshold near the dark and near the full-scale column, through the arrays
