@@ -72,7 +72,7 @@ run that covers each finding and say whether it exists in the project yet.
        unreached code inside counts as DNL -1.
      - tcltest cases of the DNL measurement; the MSB fault caught by
        model_dnl
-     - no; the model comes later and is listed in signoff/pending
+     - yes; the fault reads 1 LSB at every corner
    * - R6
      - ss_cold, cycles 2 and 6 near dark: a near-minimum select device limits
        the column like a second follower, compressing dark steps by 1.4 to
@@ -97,7 +97,7 @@ run that covers each finding and say whether it exists in the project yet.
      - One characterisation script called by the channel and the model
        benches.
      - row model_agreement at all six points
-     - no; pending
+     - yes; met, 1 LSB at each
    * - R9
      - tt: no bench printed the controller's energy from its gate-level
        netlist.
@@ -105,7 +105,7 @@ run that covers each finding and say whether it exists in the project yet.
      - The flow bench prints controller_energy_pj from report_power on the
        routed netlist.
      - the flow bench's printed figure
-     - no; pending
+     - yes; 46.0 pJ a conversion
    * - R10
      - tt: the follower's body-effect curvature leaves 0.6 to 0.7 LSB after
        the fit, so the old split summed to 1.55 LSB.
@@ -186,7 +186,8 @@ run that covers each finding and say whether it exists in the project yet.
      - None in the circuit. The model's comparator offset must come from a
        run whose inputs are driven through the arrays' capacitance.
      - the model's comparator characterisation and row model_agreement
-     - no; the model is not built yet and is listed in signoff/pending
+     - yes; trials sample both arrays from a driven column and clock the
+       comparator once each
    * - F8
      - A new user's first command: ``make ramp`` ended with make's Error 1
        and did not print the swings and codes.
@@ -209,7 +210,8 @@ run that covers each finding and say whether it exists in the project yet.
        8-code pedestal. The model is to read a_P and a_N apart.
      - the model's characterisation of each top plate from the extracted
        netlist and row model_agreement
-     - no; the model is not built yet and is listed in signoff/pending
+     - yes; each top plate keeps its own netlist capacitors (21.37 and
+       20.51 fF) on top of the parasitic from the N array's step
    * - C2
      - ss_cold, dark reset sample: COL switches drawn at 0.15 um would have
        0.05 to 0.12 V of overdrive.

@@ -42,7 +42,7 @@ proc plot {name commands} {
     global work root
     set script [file join $work $name.gp]
     set picture [file join $root doc $name.png]
-    write_file $script "set terminal pngcairo size 640,400 font 'sans,10'\nset output '$picture'\n$commands\n"
+    write_file $script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset output '$picture'\n$commands\n"
     exec gnuplot $script
     puts "plots: wrote doc/$name.png"
 }
@@ -65,7 +65,7 @@ foreach {point label} $corners {
     write_file [file join $work transfer_$point.dat] $data
     lappend lines "'[file join $work transfer_$point.dat]' using 1:2 with linespoints title '$label'"
 }
-plot transfer "set xlabel 'photodiode swing (V)'\nset ylabel 'code'\nset key left top\nset grid\nset yrange \[0:260\]\nplot [join $lines {, }]"
+plot transfer "set xlabel 'photodiode swing (V)'\nset ylabel 'code'\nset key left top\nset grid\nset xrange \[0:0.8\]\nset yrange \[0:260\]\nplot [join $lines {, }]"
 
 # DNL and INL of the model at the three corners
 set lines_dnl {}
@@ -92,7 +92,7 @@ set controller_pj [figure $flow_log controller_energy_pj]
 set rest_pj [expr {$channel_pj - $follower_pj - $comparator_pj - $drivers_pj}]
 set data "# block energy_pj at tt\n"
 foreach {label value} [list follower $follower_pj comparator $comparator_pj drivers $drivers_pj \
-        "arrays, switches, leakage" $rest_pj references $reference_pj controller $controller_pj] {
+        "rest of the channel" $rest_pj references $reference_pj controller $controller_pj] {
     append data [format "\"%s\" %.3f\n" $label $value]
 }
 write_file [file join $work energy.dat] $data

@@ -17,36 +17,49 @@ The pixel, the column reset and sampling switches and the comparator form the co
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 4c1e277, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. The real-number model is not built yet, so no figure comes from the model.
+The figures below come from one clean-clone run of `.ci/run` on commit 3ecfd9a, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
-| linearity_typical | at most 1.5 LSB | 0.73 LSB | tt, 1.8 V, 27 C | 0.77 LSB | extracted core |
-| linearity_corners | at most 2.5 LSB | 1.23 LSB (six points, 0.53 to 1.23) | ff_hot at -40 C | 1.27 LSB | extracted core |
+| linearity_typical | at most 1.5 LSB | 0.77 LSB | tt, 1.8 V, 27 C | 0.73 LSB | extracted core |
+| linearity_corners | at most 2.5 LSB | 1.09 LSB (six points, 0.73 to 1.09) | ff_hot at -40 C | 1.41 LSB | extracted core |
 | monotonic_corners | no reversal | none | all six points | | extracted core |
-| swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.560 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted core |
+| swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.561 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted core |
 | follower_energy_ratio | at most 0.25 | 0.123 (5.74 pJ dynamic, 46.5 pJ static) | tt | 0.127 | extracted core |
 | ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold | 2.9% | extracted core |
-| channel_energy | at most 30 pJ | 11.5 pJ (references 0.20 pJ, reported beside it) | tt | 18.5 pJ | extracted core |
+| channel_energy | at most 30 pJ | 11.7 pJ (references 0.17 pJ, reported beside it) | tt | 18.3 pJ | extracted core |
 | pixel_offset | at most 3 mV, 1 sigma | 0.27 mV (0.04, 0.16 and 0.27 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.73 mV | extracted core |
 | core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.02 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
+| model_dnl | at most 0.75 LSB | 0.067 LSB (0.050 tt, 0.057 ff_hot) | ss_cold | 0.68 LSB | model |
+| model_inl | at most 2 LSB | 1.23 LSB (1.11 tt, 0.91 ss_cold) | ff_hot | 0.77 LSB | model |
+| model_agreement | at most 1 LSB | 1 LSB at each of the six points (and at tt) | all | 0 | model against extracted core |
 | readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted core |
-| model_dnl, model_inl, model_agreement | | not built yet | | | |
-| logic_bench, logic_reset | | not built yet | | | |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not built yet | | | |
+| logic_bench | no failure | 0 failures in 33 conversions | | | RTL and model in Icarus |
+| logic_reset | no unknown output | 0 unknown bits | | | RTL in Icarus |
+| flow_violations | none | 0 | | | routed controller, sky130hd |
+| flow_setup_slack | at least 0 | 7.696 ns | slow corner, 5% derate | 7.696 ns | routed controller |
+| flow_hold_slack | at least 0 | 0.224 ns | fast corner, 5% derate | 0.224 ns | routed controller |
 
-The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted circuit fault (the column reset wired to the pixel reset line) is caught by follower_energy_ratio.
+The controller takes 46.0 pJ a conversion (6.57 uW at tt_025C_1v80 over 7 us), from report_power on the routed netlist with one conversion's activity from a gate-level simulation. The specification reports it apart from the channel's energy.
 
-The channel bench prints the energy a conversion at every point, from VDD and VDDPIX with the references apart. The design target is 30 pJ at every point.
+The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB, the code next to mid-scale never reached) and a search that keeps a rejected bit by logic_bench (30 failures).
+
+The channel bench prints the energy a conversion and the model's agreement at every point. The design target is 30 pJ at every point.
 
 | Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
 |---|---|---|---|---|---|---|---|
-| energy_pj | 11.5 | 10.7 | 12.8 | 9.8 | 10.9 | 12.1 | 17.6 |
-| memory_lsb | -0.26 | -0.25 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
+| energy_pj | 11.7 | 10.9 | 12.9 | 9.9 | 11.0 | 12.3 | 17.7 |
+| fit_error_lsb | 0.77 | 0.76 | 0.78 | 0.73 | 1.00 | 1.09 | 0.93 |
+| model_error_lsb | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| memory_lsb | -0.26 | -0.26 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 42.5 CPU-minutes and 9.5 minutes of wall time. One channel point took 3.1 CPU-minutes alone at tt (`signoff sim` on the extracted core) and 3.2 to 3.6 in that CI run, where all seven run at once.
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 77.1 CPU-minutes and 18.4 minutes of wall time. In that run a channel point took 5.4 to 5.8 CPU-minutes for its ramp and 0.9 to 1.3 for the block runs that feed the model, with every point and bench running at once, so the ramp exceeds the plan's 4.5 CPU-minutes in CI. The ramp runs at a solver tolerance of 1e-4, which the comparator's decisions need (doc/design_notes.md).
 
-The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151.
+The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, and the leaf schematics have not changed since.
+
+## The real-number model
+
+model/nerca_model.sv models the analog channel for the controller's simulations: the follower as a polynomial of the photodiode voltage at the sampling instant, charge sharing on each array's binary groups, dummy and top-plate parasitic, and the comparator with a threshold that moves with its inputs' common level. benches/lib/characterise.tcl writes its parameters for any point from the channel's own netlist, through one conversion without the search, signal samples at ten exposures and comparator trials driven through the arrays. The channel bench runs it at its own point and converts the ramp's photodiode levels through the model, and the model bench (benches/model.tcl) runs it at each corner and converts a ramp of about 21 inputs a code to measure DNL and INL. The parameters are listed in the datasheet.
 
 ## Drawn core
 
@@ -87,22 +100,24 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - One inverter drives each sampler. BOT_G and BOT_LATE_G are the AND and the OR of bot and a copy delayed by three long-channel stages, so the bottom plates leave the column about 3 ns after the sampler opens. SEL_G is delayed on both edges by one inverter with long channels, so it rises at least 1 ns after the column reset lets go and falls at least 1 ns after the sampler opens. A select that fell with the sampler moved the column by 1.5 mV at the sampling instant and gave 1 mV of offset.
 - The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
 - The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
+- The channel bench and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
+- The model's follower transfer is read back from the P array's top plate, not from the column, and its top-plate parasitic comes from the N top plate's step when bit 6 is set (about 40 fF, of which the netlist's capacitors hold 21 fF). The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
 
 ## Using it
 
-You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `make pictures` also needs xvfb-run and pnmtopng (Debian's xvfb and netpbm). `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the tools that this machine provides: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Tcl 8.6, and `signoff`, the project's sign-off tool. `make pictures` also needs xvfb-run and pnmtopng (Debian's xvfb and netpbm), and `make plots` needs gnuplot (Debian's gnuplot-nox). `signoff` judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the 16-step photodiode ramp through the whole channel at the typical corner and print its swings and codes:
 
     make ramp
 
-It builds the netlists, the controller and the layouts, simulates for about 3 minutes, and exits 0 when the channel has converted every step, even while rows of other benches are still open.
+It builds the netlists, the controller and the layouts, simulates for about 5 minutes (the ramp, then the block runs and the model at the same point), and exits 0 when the channel has converted every step, even while rows of other benches are still open.
 
 Run the tests (unit tests, the controller's testbench, the d_cosim smoke test and the sign-off of both configurations, the core first). This is the command that CI runs:
 
     make test
 
-`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws the core into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds.
+`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws the core into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds. After `make test`, `make plots` draws the datasheet's plots from that sign-off.
 
 ## Files
 
@@ -112,7 +127,9 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 | spice/ | nerca_channel.spice, the channel above the leaves |
 | layout/ | one Magic script a drawn cell, and the picture script |
 | rtl/ | the controller and its d_cosim wrapper |
+| model/ | the real-number model of the analog channel |
+| flow/ | the controller's ORFS configuration, constraints, flow script and gate-level testbench |
 | benches/ | testbench decks, command benches and their Tcl measurements, block and crossed-corner configurations |
 | tests/ | tcltest suites, the controller testbench, test inputs and planted faults |
 | signoff/ | the two sign-off configurations, the lock's copies and the pending list |
-| doc/ | design review, design notes and layout pictures |
+| doc/ | datasheet, design review, design notes, plots and layout pictures, and the plot script |

@@ -140,11 +140,11 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 ## Model
 
-**Top-plate parasitic from capacitors alone.** The first characterisation took each top plate's parasitic from the capacitors in the netlist (21.4 fF on TOPP, 20.5 fF on TOPN) and the follower's transfer from the column voltage at the sampler's edge. The model's codes then ran up to 2 LSB below the transistors' near full scale at tt, -40 C (channel bench, extracted core). The top plates read 1.9 to 5.6 mV above the model's, because the comparator's input devices and the samplers' junctions load them as devices and not as capacitors. The characterisation now sets the N array's parasitic from the top plate's step when bit 6 is set (about 40 fF), keeps the netlist's P-N difference, and reads the follower's transfer back from the P array's top plate, so the model's top plates equal the transistors' at code 8.
+**Top-plate parasitic from capacitors alone.** The first characterisation took each top plate's parasitic from the capacitors in the netlist (21.4 fF on TOPP, 20.5 fF on TOPN) and the follower's transfer from the column voltage at the sampler's edge. The model's codes then ran up to 2 LSB below the transistors' near full scale at tt, -40 C (channel bench, extracted core). The top plates read 1.9 to 5.6 mV above the model's (a copy of the characterisation deck at tt, -40 C with the top plates measured), because the comparator's input devices and the samplers' junctions load them as devices and not as capacitors. The characterisation now sets the N array's parasitic from the top plate's step when bit 6 is set (about 40 fF), keeps the netlist's P-N difference, and reads the follower's transfer back from the P array's top plate, so the model's top plates equal the transistors' at code 8.
 
 **Reset sample above the signal sample.** At the reset level the N top plate sits 0.9 to 2.0 mV above what the P array's transfer gives it, at each of the seven channel points (`signoff sim` of the channel bench, extracted core). The reset sample follows the pixel reset by 1 us, while the signal sample follows an exposure. The characterisation runs cycles 1 to 6 of a conversion once, reads this difference there, and adds it to the comparator's threshold. The signal samples at the other exposures take the column reset, the sample and the pixel reset alone, which keeps the block runs near 45 CPU-seconds a point (60 with seven points at once).
 
-**Comparator decisions scattered by the solver's tolerance.** Trials that sample both arrays from a driven column and clock the comparator once gave decisions that did not turn once along a rising input. At ff_hot, -40 C with a dark column a rising sweep read 0000111111111101111 and a falling one 1111110000000000100, and the thresholds seemed to follow the previous decision and to move by up to 2.7 mV with the common level. The StrongARM's first nodes swapped their lead about 25 ns into the evaluation against 1.8 mV of input. With reltol=1e-4 every sweep turned exactly once, rising and falling sweeps gave the same edge at tt, at tt, 85 C and at ff_hot, -40 C, and the edges lay within 0.7 mV of what the capacitances alone predict. The transistor ramp at ff_hot, -40 C moved two codes by one. The channel bench and the characterisation now run at reltol=1e-4, which takes a channel point at ff_hot, -40 C from 107 to 187 CPU-seconds (extracted core). The characterisation measures the threshold near a dark and near a full-scale column, and the model's threshold moves linearly with the common level between them.
+**Comparator decisions scattered by the solver's tolerance.** Trials that sample both arrays from a driven column and clock the comparator once gave decisions that did not turn once along a rising input. At ff_hot, -40 C with a dark column a rising sweep read 0000111111111101111 and a falling one 1111110000000000100, and the thresholds seemed to follow the previous decision and to move by up to 2.7 mV with the common level. The StrongARM's first nodes swapped their lead about 25 ns into the evaluation against 1.8 mV of input. With reltol=1e-4 every sweep turned exactly once, rising and falling sweeps gave the same edge at tt, at tt, 85 C and at ff_hot, -40 C, and the edges lay within 0.7 mV of what the capacitances alone predict. The transistor ramp at ff_hot, -40 C moved two codes by one. The channel bench and the characterisation now run at reltol=1e-4, which takes the ramp at ff_hot, -40 C from 107 CPU-seconds (clean-clone CI run of commit 2d3784a) to 187 (the same deck at reltol=1e-4, run alone), on the extracted core. The characterisation measures the threshold near a dark and near a full-scale column, and the model's threshold moves linearly with the common level between them.
 
 **Follower fit past full scale.** With exposures up to 0.77 V the brightest levels at ff_hot, -40 C left the column near ground, where the follower is cut off, and the fit's residual rose to 1.2 mV. Levels whose held column is under 50 mV lie past full scale at every point and are left out of the fit.
 
