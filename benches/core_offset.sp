@@ -72,9 +72,11 @@ xrefn_n bottom_n ref_n_g vrefn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.64 nf=1 
 .ic v(pd)={vpix - exposure}
 
 * Trapezoidal integration rings on the top plates after the reference switches
-* close, by a few millivolts from one time point to the next. The option is a
-* card, not a control line, so that it holds after the reset as well.
-.option method=gear
+* close, by a few millivolts from one time point to the next, and at the default
+* tolerance of 1e-3 the top plates read about 0.5 mV off, by 0.1 mV more or less
+* from seed to seed. The options are a card, not a control line, so that they hold
+* after the reset as well.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -44,7 +44,23 @@ proc plot {name commands} {
     set picture [file join $root doc $name.png]
     write_file $script "set terminal pngcairo size 640,400 font 'sans,10' noenhanced\nset output '$picture'\n$commands\n"
     exec gnuplot $script
+    mark_generated $picture "Plot $name of the NERCA datasheet, drawn by make plots (doc/plots.tcl)"
     puts "plots: wrote doc/$name.png"
+}
+
+# Put a Comment text chunk behind a PNG's header chunk
+proc mark_generated {picture text} {
+    set channel [open $picture rb]
+    set data [read $channel]
+    close $channel
+    if {[string range $data 12 15] ne "IHDR"} {
+        error "$picture is not a PNG file"
+    }
+    set body "tEXtComment\0$text"
+    set chunk [binary format I [expr {[string length $body] - 4}]]$body[binary format I [zlib crc32 $body]]
+    set channel [open $picture wb]
+    puts -nonewline $channel [string range $data 0 32]$chunk[string range $data 33 end]
+    close $channel
 }
 
 # Transfer at the three corners

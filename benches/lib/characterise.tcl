@@ -369,7 +369,18 @@ proc characterise::pulses {name vdd intervals} {
     foreach {start stop} $intervals {
         lappend points $start 0 [expr {$start + 1e-9}] $vdd $stop $vdd [expr {$stop + 1e-9}] 0
     }
-    return "v$name ${name}_source 0 pwl([join [lmap value $points {format %.6g $value}] { }])"
+    return "v$name ${name}_source 0 [pwl $points %.6g]"
+}
+
+# PWL source text from time and value pairs
+proc characterise::pwl {points format} {
+    return "pwl([join [lmap value $points {format $format $value}] { }])"
+}
+
+# Sampler and bottom-plate lines of both arrays, each bottom-plate line with its sampler
+proc characterise::sampler_lines {vdd samp_p samp_n} {
+    list [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p] \
+        [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
 }
 
 # Signal samples without the search, one for each exposure
@@ -414,11 +425,10 @@ proc characterise::transfer_deck {root point deck} {
     set lines [list "* NERCA transfer characterisation at [dict get $point corner]"]
     lappend lines {*}[bench_lines $root $point 1]
     lappend lines [pulses col_rst $vdd $col_rst] [pulses sel $vdd $sel] [pulses pix_rst $vdd $pix_rst]
-    lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
-    lappend lines [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
+    lappend lines {*}[sampler_lines $vdd $samp_p $samp_n]
     lappend lines [pulses dac6 $vdd $dac6]
     lappend lines "vcmp_clk cmp_clk_source 0 0"
-    lappend lines "iphoto pd 0 pwl([join [lmap value $wave {format %.6g $value}] { }])"
+    lappend lines "iphoto pd 0 [pwl $wave %.6g]"
     lappend lines ".ic v(pd)=[dict get $point vpix]"
 
     # one unit capacitor on a 1 V/us ramp
@@ -473,10 +483,9 @@ proc characterise::offset_deck {root point deck level differences} {
     set lines [list "* NERCA comparator trials through the arrays at [dict get $point corner]"]
     lappend lines {*}[bench_lines $root $point]
     lappend lines "vcol_rst col_rst_source 0 0" "vsel sel_source 0 0" "vpix_rst pix_rst_source 0 0"
-    lappend lines [pulses samp_p $vdd $samp_p] [pulses bot_p $vdd $samp_p]
-    lappend lines [pulses samp_n $vdd $samp_n] [pulses bot_n $vdd $samp_n]
+    lappend lines {*}[sampler_lines $vdd $samp_p $samp_n]
     lappend lines [pulses cmp_clk $vdd $clock]
-    lappend lines "vcolumn column_source 0 pwl([join [lmap value $column {format %.9g $value}] { }])"
+    lappend lines "vcolumn column_source 0 [pwl $column %.9g]"
     lappend lines "rcolumn column_source col 100"
     lappend lines ".ic v(pd)=0"
 

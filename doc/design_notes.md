@@ -72,6 +72,8 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Select falling with the sampler.** Referred to the photodiode, the first run of that bench read 1.25 mV at 1 sigma at a swing of 0 (schematic, tt, 30 seeds), though the column difference of the two samples varied by only 0.20 mV. The N top plate tracked the column with a slope of 0.905 against 0.967 on the P side, and its residual was 1.0 mV. SEL_G falls through four stages and the sampler gate rises through three, so the two edges race, and MSEL's gate overlap pulls the column down by 1.5 mV at that instant. How much of that step the sampler catches then depends on the drivers' mismatch. With the bench's select falling 20 ns after the sampler opens, the figure fell to 0.03 mV. The shortened drivers still started SEL_G's fall 0.1 ns before the sampler gate reached 90% of its swing, at all three corners. The select's driver now delays both edges, through one inverter with an NMOS 12 um long and a PMOS 2 um long, so SEL_G falls 2.1 ns (ff_hot) to 5.8 ns (ss_cold) after the sampler opens (drivers_timing, schematic). The drivers_timing bench holds that gap to 1 ns or more.
 
+**Solver noise in the offset.** At ngspice's default reltol of 1e-3 the offset bench read 0.041, 0.163 and 0.268 mV at 1 sigma at swings of 0, 0.25 and 0.5 V (clean-clone CI run of commit 3ecfd9a, extracted core, 30 seeds). Rerun at reltol=1e-4, six seeds at 0.5 V moved by 0.45 to 0.72 mV each, so the tolerance added about 0.1 mV of scatter from seed to seed. With reltol=1e-4 in both offset benches, `signoff sim` read 0.022, 0.033 and 0.112 mV for the channel and 0.028 and 0.167 mV (was 0.020 and 0.172) for the core alone. A sample at 1e-4 takes 9.7 CPU-seconds against 5.5.
+
 **Vectors of the first run lost after a reset.** In the offset benches, `reset` and a second `tran` start a new plot, so the first run's measures were no longer found. The benches name them by plot (`tran1.top_difference`). `alterparam exposure={probe}` failed too, because the deck defines probe after exposure. probe is now a `.csparam` and is passed by value.
 
 ## Follower benches
