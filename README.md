@@ -17,7 +17,7 @@ The pixel, the column reset and sampling switches and the comparator form the co
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 3ecfd9a, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
+The figures below come from one clean-clone run of `.ci/run` on commit 05b9f89, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
@@ -28,8 +28,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit 3ecfd9a, 
 | follower_energy_ratio | at most 0.25 | 0.123 (5.74 pJ dynamic, 46.5 pJ static) | tt | 0.127 | extracted core |
 | ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold | 2.9% | extracted core |
 | channel_energy | at most 30 pJ | 11.7 pJ (references 0.17 pJ, reported beside it) | tt | 18.3 pJ | extracted core |
-| pixel_offset | at most 3 mV, 1 sigma | 0.27 mV (0.04, 0.16 and 0.27 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.73 mV | extracted core |
-| core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.02 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
+| pixel_offset | at most 3 mV, 1 sigma | 0.11 mV (0.02, 0.03 and 0.11 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.89 mV | extracted core |
+| core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
 | model_dnl | at most 0.75 LSB | 0.067 LSB (0.050 tt, 0.057 ff_hot) | ss_cold | 0.68 LSB | model |
 | model_inl | at most 2 LSB | 1.23 LSB (1.11 tt, 0.91 ss_cold) | ff_hot | 0.77 LSB | model |
 | model_agreement | at most 1 LSB | 1 LSB at each of the six points (and at tt) | all | 0 | model against extracted core |
@@ -53,7 +53,7 @@ The channel bench prints the energy a conversion and the model's agreement at ev
 | model_error_lsb | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | memory_lsb | -0.26 | -0.26 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 77.1 CPU-minutes and 18.4 minutes of wall time. In that run a channel point took 5.4 to 5.8 CPU-minutes for its ramp and 0.9 to 1.3 for the block runs that feed the model, with every point and bench running at once, so the ramp exceeds the plan's 4.5 CPU-minutes in CI. The ramp runs at a solver tolerance of 1e-4, which the comparator's decisions need (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 83.9 CPU-minutes and 20.4 minutes of wall time. In that run a channel point took 5.1 to 5.8 CPU-minutes for its ramp and 0.9 to 1.2 for the block runs that feed the model, with every point and bench running at once, so the ramp exceeds the plan's 4.5 CPU-minutes in CI. The ramp and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, and the leaf schematics have not changed since.
 
@@ -100,7 +100,7 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - One inverter drives each sampler. BOT_G and BOT_LATE_G are the AND and the OR of bot and a copy delayed by three long-channel stages, so the bottom plates leave the column about 3 ns after the sampler opens. SEL_G is delayed on both edges by one inverter with long channels, so it rises at least 1 ns after the column reset lets go and falls at least 1 ns after the sampler opens. A select that fell with the sampler moved the column by 1.5 mV at the sampling instant and gave 1 mV of offset.
 - The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
 - The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
-- The channel bench and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
+- The channel bench, the offset benches and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
 - The model's follower transfer is read back from the P array's top plate, not from the column, and its top-plate parasitic comes from the N top plate's step when bit 6 is set (about 40 fF, of which the netlist's capacitors hold 21 fF). The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
 
 ## Using it

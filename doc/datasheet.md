@@ -63,7 +63,7 @@ Bit 0 is taken at the first rising edge of the next conversion, when code and va
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone run of `.ci/run` on commit 3ecfd9a (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
+Every figure comes from the clean-clone run of `.ci/run` on commit 05b9f89 (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 
 | Parameter | Min | Typ (tt, 27 C) | Max | Unit | Where the extreme lies | Source |
 |---|---|---|---|---|---|---|
@@ -82,8 +82,8 @@ Every figure comes from the clean-clone run of `.ci/run` on commit 3ecfd9a (see 
 | Controller energy a conversion | | 46.0 | | pJ | tt_025C_1v80 Liberty | flow bench, routed netlist with one conversion's gate-level activity |
 | Follower energy against a static follower (at most 0.25) | | 0.123 | | | 5.74 against 46.5 pJ | follower bench, extracted core |
 | Least static-follower bias that settles, and the bias used | | 3.56, 3.64 | | uA | ss_cold | ssf_search bench, extracted core |
-| Pixel-path offset after double sampling, 1 sigma of 30 seeds (at most 3) | 0.041 | | 0.268 | mV | 0 V and 0.5 V of swing, tt | offset bench, extracted core, referred to the photodiode |
-| Same on the drawn core alone with kit MIM loads | 0.020 | | 0.172 | mV | 0 V and 0.5 V of swing, tt | core_offset bench of the core's configuration, extracted |
+| Pixel-path offset after double sampling, 1 sigma of 30 seeds (at most 3) | 0.022 | | 0.112 | mV | 0 V and 0.5 V of swing, tt | offset bench, extracted core, referred to the photodiode |
+| Same on the drawn core alone with kit MIM loads | 0.028 | | 0.167 | mV | 0 V and 0.5 V of swing, tt | core_offset bench of the core's configuration, extracted |
 | Readout noise after the pixel, referred to the photodiode (stretch, at most 0.5) | 0.189 | 0.243 | 0.292 | mV rms | ss_cold, ff_hot | noise bench, .noise estimate on the extracted core |
 | Memory, dark after full scale less dark after dark | -0.344 | -0.261 | -0.199 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted core |
 
@@ -138,4 +138,4 @@ Release rst_n in the low half of a clock cycle. Ignore the first code after rese
 
 ## How the figures were made
 
-The figures come from one clean-clone run of `.ci/run` on commit 3ecfd9a, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF PASS) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 77.1 CPU-minutes and 18.4 minutes of wall time on 8 cores. The three planted faults of the channel were caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB, the code next to mid-scale never reached), and a search that keeps a rejected bit by logic_bench (30 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on that run's sign-off folder, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
+The figures come from one clean-clone run of `.ci/run` on commit 05b9f89, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF PASS) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 83.9 CPU-minutes and 20.4 minutes of wall time on 8 cores. The three planted faults of the channel were caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB, the code next to mid-scale never reached), and a search that keeps a rejected bit by logic_bench (30 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on that run's sign-off folder, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
