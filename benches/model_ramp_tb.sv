@@ -20,7 +20,7 @@ module nerca_model_ramp_tb;
     int         codes_file;
 
     nerca_ctrl controller (
-        .clk, .rst_n, .cmp_out, .col_rst, .sel, .pix_rst, .samp_p, .samp_n,
+        .clk, .rst_n, .cmp_out, .motion(1'b0), .th(4'd0), .ref_code(8'd0), .changed(), .up(), .col_rst, .sel, .pix_rst, .samp_p, .samp_n,
         .bot_p, .bot_n, .cmp_clk, .dac, .code, .valid
     );
 

@@ -7,7 +7,7 @@ NERCA_ROOT := $(patsubst %/,%,$(dir $(CONFIG_DIR)))
 export DESIGN_NAME = nerca_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(NERCA_ROOT)/rtl/nerca_ctrl.sv
+export VERILOG_FILES = $(addprefix $(NERCA_ROOT)/rtl/,nerca_clock_gate.sv nerca_seq.sv nerca_col.sv nerca_ctrl.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(CONFIG_DIR)/nerca_ctrl.sdc
 

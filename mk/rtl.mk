@@ -1,6 +1,7 @@
 # Controller RTL
 
-RTL_SOURCES := rtl/nerca_ctrl.sv rtl/nerca_ctrl_cosim.sv
+CONTROLLER_SOURCES := rtl/nerca_clock_gate.sv rtl/nerca_seq.sv rtl/nerca_col.sv rtl/nerca_ctrl.sv
+RTL_SOURCES := $(CONTROLLER_SOURCES) rtl/nerca_ctrl_cosim.sv
 RTL_BUILD := $(BUILD)/rtl
 
 .PHONY: test-rtl test-cosim
@@ -28,7 +29,7 @@ $(RTL_BUILD)/nerca_ctrl_cosim.so: $(RTL_SOURCES)
 test-rtl:
 	@mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -s nerca_ctrl_tb -o $(RTL_BUILD)/nerca_ctrl_tb.vvp \
-	  tests/rtl/nerca_ctrl_tb.sv rtl/nerca_ctrl.sv
+	  tests/rtl/nerca_ctrl_tb.sv $(CONTROLLER_SOURCES)
 	vvp -N $(RTL_BUILD)/nerca_ctrl_tb.vvp | tee $(RTL_BUILD)/nerca_ctrl_tb.log; \
 	  status=$${PIPESTATUS[0]}; \
 	  tail -n 1 $(RTL_BUILD)/nerca_ctrl_tb.log | grep -Eq '^[0-9]+ passed, 0 failed$$' && exit $$status; \
