@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := nerca_pixel nerca_colline nerca_switches nerca_cdac nerca_hold nerca_comp nerca_drivers
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists rtl test unit ramp blocks crossed clean
+.PHONY: all netlists rtl test unit ramp motion blocks crossed clean
 
 all: netlists rtl layout
 
@@ -32,6 +32,10 @@ unit:
 # the 16-step ramp at the typical corner
 ramp: all
 	tclsh benches/ramp.tcl
+
+# the motion sequence at the typical corner
+motion: all
+	tclsh benches/motion_sequence.tcl
 
 # block design runs at every corner, outside the sign-off
 BLOCK_BENCHES := cdac_step switches_reset cdac_overdrive comp_decision comp_start comp_noise comp_energy comp_offset drivers_timing drivers_energy

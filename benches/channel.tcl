@@ -35,19 +35,8 @@ set vdd [dict get $point vdd]
 puts "channel: corner [dict get $point corner], $vdd V, [dict get $point temp] C"
 
 # Build the photocurrent wave, each exposure ending as the next signal window opens
-set wave [list 0 0]
-set index 0
-foreach exposure $exposures {
-    if {$index == 0} {
-        set start 10e-9
-    } else {
-        set start [controller::reset_sample [expr {$index - 1}]]
-    }
-    set stop [controller::signal_window $index]
-    set current [expr {$pd_capacitance * $exposure / ($stop - $start)}]
-    lappend wave $start 0 [expr {$start + 1e-9}] $current [expr {$stop - 1e-9}] $current $stop 0
-    incr index
-}
+set starts [controller::starts [lrepeat $conversions 0]]
+set wave [controller::photocurrent $starts $exposures $pd_capacitance]
 set stop_time [expr {[controller::conversion_start $conversions] + 700e-9}]
 
 # Write the deck
@@ -148,11 +137,12 @@ for {set k 1} {$k <= $measured} {incr k} {
     lappend pairs [list [dict get $values vs_$k] [dict get $values vr_$k]]
 }
 set model_codes [model::convert $root $dir [dict get $blocks parameters] $pairs]
-set model_error 0
 foreach k $ramp {
     set model_code($k) [lindex $model_codes [expr {$k - 1}]]
-    set model_error [expr {max($model_error, abs($model_code($k) - $code($k)))}]
 }
+lassign [measure::agreement [lmap k $ramp {set model_code($k)}] $codes] model_error differing mean_difference
 puts "channel: model codes [lmap k $ramp {set model_code($k)}]"
 puts [format "block_cpu_s = %.1f" [dict get $blocks cpu_s]]
 puts "model_error_lsb = $model_error"
+puts "model_steps_differing = $differing"
+puts [format "model_mean_difference_lsb = %.3f" $mean_difference]

@@ -201,4 +201,77 @@ test bisect-high-fails {a high end that fails must fail} -body {
     measure::bisect 0 10 5 never
 } -returnCodes error -match glob -result {*does not pass*}
 
+
+# Motion results
+
+test motion-right-results {every result right, at both sides and in the band} -body {
+    measure::motion_errors 4 {
+        {100 0 0 100 101} {100 0 0 100 97} {100 1 1 109 109} {100 1 0 84 85}
+        {100 1 1 105 105} {100 0 0 100 104} {100 1 0 96 96} {100 0 0 100 95}
+    }
+} -result {0 {}}
+
+test motion-missed-change {a change of th + 2 not reported, above and below} -body {
+    measure::motion_errors 4 {{100 0 0 100 106} {100 0 0 100 94} {100 0 0 100 105}}
+} -result {2 {{change of 6 missed} {change of -6 missed}}}
+
+test motion-false-change {a change reported at th - 1, either sign} -body {
+    measure::motion_errors 4 {{100 1 1 103 103} {100 1 0 97 97} {100 1 1 104 104}}
+} -result {2 {{change reported at 3} {change reported at -3}}}
+
+test motion-wrong-sign {a change reported as brighter when it is darker} -body {
+    measure::motion_errors 4 {{100 1 1 90 90} {100 1 0 110 110}}
+} -result {2 {{change of -10 reported with up 1} {change of 10 reported with up 0}}}
+
+test motion-code-off {a changed code 2 from the full conversion, in both orders} -body {
+    measure::motion_errors 4 {{100 1 1 112 110} {100 1 1 108 110} {100 1 1 111 110}}
+} -result {2 {{changed code 112 against 110} {changed code 108 against 110}}}
+
+test motion-threshold-zero {th of 0 takes any change of 2 and rejects none} -body {
+    measure::motion_errors 0 {{100 1 1 102 102} {100 0 0 100 101} {100 1 0 99 99}}
+} -result {0 {}}
+
+test motion-none {no results cannot be judged} -body {
+    measure::motion_errors 4 {}
+} -returnCodes error -match glob -result {*no motion results*}
+
+test motion-garbled {a result with a missing field fails} -body {
+    measure::motion_errors 4 {{100 0 0 100}}
+} -returnCodes error -match glob -result {*does not hold*}
+
+test motion-not-a-code {a code out of range fails} -body {
+    measure::motion_errors 4 {{100 0 0 256 101}}
+} -returnCodes error -match glob -result {*not a code*}
+
+test motion-bad-flag {a flag that is not 0 or 1 fails} -body {
+    measure::motion_errors 4 {{100 2 0 100 101}}
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test motion-bad-threshold {a threshold out of range fails} -body {
+    measure::motion_errors 16 {{100 0 0 100 101}}
+} -returnCodes error -match glob -result {*threshold*}
+
+# Model agreement
+
+test agreement-known {largest, count and mean of a known set, low before high} -body {
+    lassign [measure::agreement {7 20 41 60} {8 20 40 62}] largest differing mean
+    list $largest $differing [format %.3f $mean]
+} -result {2 3 -0.500}
+
+test agreement-order {the largest is found in either order} -body {
+    list [lindex [measure::agreement {10 13} {11 10}] 0] [lindex [measure::agreement {13 10} {10 11}] 0]
+} -result {3 3}
+
+test agreement-equal {equal codes differ nowhere} -body {
+    measure::agreement {7 8 9} {7 8 9}
+} -result {0 0 0.0}
+
+test agreement-lengths {codes of unequal length fail} -body {
+    measure::agreement {7 8} {7}
+} -returnCodes error -match glob -result {*as many*}
+
+test agreement-garbled {a code that is not a whole number fails} -body {
+    measure::agreement {7 x} {7 8}
+} -returnCodes error -match glob -result {*whole codes*}
+
 cleanupTests

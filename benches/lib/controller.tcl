@@ -6,6 +6,7 @@ package provide nerca_controller 1.0
 namespace eval controller {
     variable period 500e-9
     variable cycles 14
+    variable motion_cycles 16
     variable first_start 1.5e-6
 }
 
@@ -29,6 +30,49 @@ proc controller::reset_sample {index} {
     return [expr {[conversion_start $index] + 6 * $period}]
 }
 
+# Start of every conversion of a sequence of modes (0 a conversion, 1 a motion
+# conversion), and the end of the last
+proc controller::starts {modes} {
+    variable period
+    variable cycles
+    variable motion_cycles
+    variable first_start
+    set start $first_start
+    set result [list $start]
+    foreach mode $modes {
+        if {$mode ni {0 1}} {
+            error "mode '$mode' is neither 0 nor 1"
+        }
+        set start [expr {$start + ($mode ? $motion_cycles : $cycles) * $period}]
+        lappend result $start
+    }
+    return $result
+}
+
+# Photocurrent wave that gives each conversion its exposure
+# The photodiode integrates from the previous reset sample to the start of the signal-sample
+# window, so each current is sized from its own window and each exposure is a swing.
+proc controller::photocurrent {starts exposures capacitance} {
+    variable period
+    if {[llength $starts] <= [llength $exposures]} {
+        error "[llength $exposures] exposures need as many conversion starts"
+    }
+    set wave [list 0 0]
+    set index 0
+    foreach exposure $exposures {
+        if {$index == 0} {
+            set start 10e-9
+        } else {
+            set start [expr {[lindex $starts [expr {$index - 1}]] + 6 * $period}]
+        }
+        set stop [expr {[lindex $starts $index] + $period}]
+        set current [expr {$capacitance * $exposure / ($stop - $start)}]
+        lappend wave $start 0 [expr {$start + 1e-9}] $current [expr {$stop - 1e-9}] $current $stop 0
+        incr index
+    }
+    return $wave
+}
+
 # Copy the controller's bench circuit with the project's root filled in
 proc controller::include {root dir} {
     set channel [open [file join $root benches lib controller.sp] r]
@@ -42,7 +86,9 @@ proc controller::include {root dir} {
 }
 
 # Supplies, references, controller, channel and photodiode
-proc controller::bench_text {root dir vdd vpix} {
+# In motion mode the controller takes motion and th from bench lines and ref from a bench
+# frame memory, which the deck drives through the lines motion, full and th3 to th0.
+proc controller::bench_text {root dir vdd vpix {motion 0}} {
     set lines {}
     lappend lines ".include [file join $root spice nerca_channel.spice]"
     lappend lines ".include [file join $root benches lib bench_parts.sp]"
@@ -58,7 +104,15 @@ proc controller::bench_text {root dir vdd vpix} {
     # controller and channel, whose port orders differ
     set switches "col_rst sel pix_rst samp_p samp_n bot_p bot_n"
     set code_lines "dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0"
-    lappend lines "xcontroller cmp_out $switches cmp_clk $code_lines code valid bench_controller"
+    if {$motion} {
+        set bits "code7 code6 code5 code4 code3 code2 code1 code0"
+        set stored "ref7 ref6 ref5 ref4 ref3 ref2 ref1 ref0"
+        lappend lines ".include [file join $root benches lib frame_memory.sp]"
+        lappend lines "xcontroller cmp_out motion th3 th2 th1 th0 $stored $switches cmp_clk $code_lines code valid changed up $bits bench_motion_controller"
+        lappend lines "xmemory valid changed full $bits $stored ref bench_frame_memory"
+    } else {
+        lappend lines "xcontroller cmp_out $switches cmp_clk $code_lines code valid bench_controller"
+    }
     lappend lines "xchannel vdd vddpix 0 vpix vrefp vrefn vcm pd col $switches $code_lines cmp_clk cmp_out nerca_channel"
     lappend lines "xphotodiode pd 0 bench_photodiode"
     return [join $lines \n]

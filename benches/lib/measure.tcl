@@ -287,3 +287,74 @@ proc measure::worst {values} {
     }
     return $result
 }
+
+# Count wrong motion results
+# Each result is {ref changed up code full}, with full the code of a full conversion of the
+# same exposure. A change must be reported at th + 2 or more from ref and must not be at
+# th - 1 or less, a reported change must carry the right sign, and its code must lie within
+# 1 of full. Returns the count and a reason for each wrong result.
+proc measure::motion_errors {threshold results} {
+    variable full_code
+    if {![string is integer -strict $threshold] || $threshold < 0 || $threshold > 15} {
+        error "threshold '$threshold' is not a whole number from 0 to 15"
+    }
+    if {[llength $results] == 0} {
+        error "no motion results to judge"
+    }
+    set count 0
+    set reasons {}
+    foreach result $results {
+        if {[llength $result] != 5} {
+            error "motion result '$result' does not hold ref, changed, up, code and full"
+        }
+        lassign $result ref changed up code full
+        foreach value [list $ref $code $full] {
+            if {![string is integer -strict $value] || $value < 0 || $value > $full_code} {
+                error "motion result '$result' holds '$value', not a code"
+            }
+        }
+        foreach flag [list $changed $up] {
+            if {$flag ni {0 1}} {
+                error "motion result '$result' holds flag '$flag', not 0 or 1"
+            }
+        }
+        set difference [expr {$full - $ref}]
+        set reason ""
+        if {abs($difference) >= $threshold + 2 && !$changed} {
+            set reason "change of $difference missed"
+        } elseif {abs($difference) <= $threshold - 1 && $changed} {
+            set reason "change reported at $difference"
+        } elseif {$changed && $up != ($difference > 0)} {
+            set reason "change of $difference reported with up $up"
+        } elseif {$changed && abs($code - $full) > 1} {
+            set reason "changed code $code against $full"
+        }
+        if {$reason ne ""} {
+            incr count
+            lappend reasons $reason
+        }
+    }
+    return [list $count $reasons]
+}
+
+# Compare the model's codes with the transistors' on the same steps
+# Returns the largest difference, the number of steps that differ and the mean signed
+# difference, model less transistors.
+proc measure::agreement {model_codes codes} {
+    if {[llength $model_codes] != [llength $codes] || [llength $codes] == 0} {
+        error "agreement needs as many model codes as codes, one or more"
+    }
+    set largest 0
+    set differing 0
+    set sum 0
+    foreach model $model_codes code $codes {
+        if {![string is integer -strict $model] || ![string is integer -strict $code]} {
+            error "agreement needs whole codes, not '$model' and '$code'"
+        }
+        set difference [expr {$model - $code}]
+        set largest [expr {max($largest, abs($difference))}]
+        incr differing [expr {$difference != 0}]
+        incr sum $difference
+    }
+    return [list $largest $differing [expr {double($sum) / [llength $codes]}]]
+}
