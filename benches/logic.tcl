@@ -1,6 +1,7 @@
 # Logic bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib controller.tcl]
 
 # Work in the run's folder, or in build/logic by hand
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
@@ -27,8 +28,7 @@ proc simulate {name top sources} {
     set log [file join $dir $name.log]
 
     puts "logic: compiling the $name testbench"
-    set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -Wall -I [file join $root benches] -s $top -o $image {*}$paths >& $compile_log}]} {
+    if {[catch {exec iverilog -g2012 -Wall -I [file join $root benches] -s $top -o $image {*}$sources >& $compile_log}]} {
         puts [read_file $compile_log]
         error "iverilog failed on the $name testbench"
     }
@@ -63,15 +63,17 @@ proc count {text pattern} {
 # Run both testbenches, keeping what each can report
 set ok 1
 set figures {}
+set controller [controller::sources $root]
 foreach {figure name top sources pattern} {
     reset_unknowns reset logic_reset_tb
-        {benches/logic_reset_tb.sv rtl/nerca_ctrl.sv}
+        {benches/logic_reset_tb.sv}
         {^logic reset: ([0-9]+) unknown output bits$}
     failures model logic_model_tb
-        {benches/logic_model_tb.sv model/nerca_model.sv rtl/nerca_ctrl.sv}
+        {benches/logic_model_tb.sv model/nerca_model.sv}
         {^logic model: ([0-9]+) failed checks$}
 } {
-    if {[catch {count [simulate $name $top $sources] $pattern} result]} {
+    set paths [concat [lmap source $sources {file join $root $source}] $controller]
+    if {[catch {count [simulate $name $top $paths] $pattern} result]} {
         puts "logic: $result"
         set ok 0
     } else {

@@ -5,6 +5,9 @@ localparam realtime PERIOD = 500ns;
 logic       clk = 1'b0;
 logic       rst_n;
 logic       cmp_out;
+logic       motion;
+logic [3:0] th;
+logic [7:0] ref_code;
 logic       col_rst;
 logic       sel;
 logic       pix_rst;
@@ -16,10 +19,12 @@ logic       cmp_clk;
 logic [7:0] dac;
 logic [7:0] code;
 logic       valid;
+logic       changed;
+logic       up;
 
 nerca_ctrl controller (.*);
 
-wire [24:0] outputs = {valid, code, dac, cmp_clk, bot_n, bot_p, samp_n, samp_p, pix_rst, sel, col_rst};
+wire [26:0] outputs = {up, changed, valid, code, dac, cmp_clk, bot_n, bot_p, samp_n, samp_p, pix_rst, sel, col_rst};
 
 // Bench clock, 2 MHz
 always #(PERIOD / 2) clk = ~clk;

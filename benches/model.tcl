@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib characterise.tcl]
+source [file join $root benches lib controller.tcl]
 source [file join $root benches lib model.tcl]
 
 # Inputs a code at least, and the column difference that must clear full scale

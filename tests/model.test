@@ -9,6 +9,8 @@ set root [file dirname $here]
 set work [file join $root build tests model]
 file mkdir $work
 
+source [file join $root benches lib controller.tcl]
+
 set image [file join $work model_tb.vvp]
 set channel [open [file join $here cases model_ideal.txt] r]
 set ideal [read $channel]
@@ -37,7 +39,8 @@ proc edited {old new} {
 test testbench-builds {the model testbench compiles without a message} -body {
     file delete $image
     exec iverilog -g2012 -Wall -I [file join $root benches] -s logic_model_tb -o $image \
-        {*}[lmap source {benches/logic_model_tb.sv model/nerca_model.sv rtl/nerca_ctrl.sv} {file join $root $source}] 2>@1
+        {*}[lmap source {benches/logic_model_tb.sv model/nerca_model.sv} {file join $root $source}] \
+        {*}[controller::sources $root] 2>@1
 } -result {}
 
 # Values that take effect

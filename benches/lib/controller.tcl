@@ -9,6 +9,11 @@ namespace eval controller {
     variable first_start 1.5e-6
 }
 
+# Controller sources in compile order
+proc controller::sources {root} {
+    lmap name {nerca_clock_gate nerca_seq nerca_col nerca_ctrl} {file join $root rtl $name.sv}
+}
+
 # Start of a conversion, counted from the first after reset
 proc controller::conversion_start {index} {
     variable period

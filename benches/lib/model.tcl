@@ -24,7 +24,7 @@ proc model::convert {root dir parameters pairs} {
     set program [file join $dir model_ramp.vvp]
     exec iverilog -g2012 -Wall -s nerca_model_ramp_tb -o $program \
         [file join $root benches model_ramp_tb.sv] [file join $root model nerca_model.sv] \
-        {*}[lmap source {nerca_clock_gate nerca_seq nerca_col nerca_ctrl} {file join $root rtl $source.sv}] \
+        {*}[controller::sources $root] \
         >& [file join $dir model_compile.log]
     set status [catch {exec vvp -N $program +parameters=$parameters +inputs=$inputs +codes=$codes_path \
         >& [file join $dir model_run.log]} message]
