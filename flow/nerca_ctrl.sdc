@@ -3,6 +3,13 @@
 # Clock, 2 MHz from the bench
 create_clock -name clk -period 500 [get_ports clk]
 
+# Comparator clock from the sequencer
+# The sequencer forms cmp_clk from a falling-edge and a rising-edge flop, so it rises on the
+# falling edge of clk and falls on the next rising one. The comparator's clock gate in every
+# column runs on it, and its latch would be untimed without this clock.
+set cmp_clk_source [get_pins -of_objects [get_nets cmp_clk_shared] -filter "direction == output"]
+create_generated_clock -name cmp_clk -source [get_ports clk] -edges {2 3 4} $cmp_clk_source
+
 # Propagate the clock once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -23,10 +30,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_1 -pin Y [get_ports cmp_out]
 set_load 0.02 [all_outputs]
 
-# Reset from the bench
-# The bench releases rst_n in the low half of a cycle, so it is timed from the falling edge.
-set_input_delay -clock clk -clock_fall -min 10 [get_ports rst_n]
-set_input_delay -clock clk -clock_fall -max 200 [get_ports rst_n]
+# Reset, mode, threshold and stored code
+# The bench and the frame memory move these in the low half of a cycle, so they are timed
+# from the falling edge.
+set slow_inputs [get_ports {rst_n motion th[*] ref_code[*]}]
+set_input_delay -clock clk -clock_fall -min 10 $slow_inputs
+set_input_delay -clock clk -clock_fall -max 200 $slow_inputs
 
 # Decision from the comparator
 # cmp_out moves only after cmp_clk rises on the falling edge. The late bound holds the
@@ -43,3 +52,24 @@ set_output_delay -clock clk -max 240 $outputs
 set_output_delay -clock clk -min 0 $outputs
 set_output_delay -clock clk -clock_fall -max 240 -add_delay $outputs
 set_output_delay -clock clk -clock_fall -min 0 -add_delay $outputs
+
+# Gating check of the comparator's clock gate
+# STA infers a gating check only where the gated clock reaches a register, and the gated
+# comparator clock leaves through a port, so the check is stated as a data check against
+# the gate's clock pin. The multicycles pair the edges as an inferred check would: the
+# enable settles before the next rise of cmp_clk and holds past the fall that opens the latch.
+# The gate's clock pin shares its net with the latch's, and its other input is the enable,
+# which a hold repair may have delayed.
+set cmp_gate_clock_net [get_full_name [get_nets -of_objects [get_pins column/cmp_gate/*/GATE_N]]]
+set cmp_gate_and [get_cells column/cmp_gate/* -filter "ref_name =~ *__and2_*"]
+foreach pin [get_pins -of_objects $cmp_gate_and -filter "direction == input"] {
+    if {[get_full_name [get_nets -of_objects $pin]] eq $cmp_gate_clock_net} {
+        set cmp_gate_clock $pin
+    } else {
+        set cmp_gate_enable $pin
+    }
+}
+set_data_check -rise_from $cmp_gate_clock -to $cmp_gate_enable -setup 0
+set_data_check -fall_from $cmp_gate_clock -to $cmp_gate_enable -hold 0
+set_multicycle_path 1 -setup -through $cmp_gate_enable -to [get_clocks cmp_clk]
+set_multicycle_path -1 -hold -through $cmp_gate_enable -to [get_clocks cmp_clk]

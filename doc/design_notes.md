@@ -140,6 +140,32 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Controller energy above the channel's.** The routed controller takes 46 pJ a conversion at tt_025C_1v80 (6.57 uW over 7 us, flow bench, gate-level activity of one conversion), four times the channel's 11.5 pJ. The clock tree and the 40 flip-flops take most of it. The specification reports this figure apart from the channel's 30 pJ, and no row bounds it. Gating the clocks of dac, trial and code, which change only in the search and at the last cycle, is the first change to try. It was not made here.
 
+**Placement full after the split.** With the sequencer and the column synthesised apart and the motion trials added, the cells filled 82% of the 70 x 70 um die and the detailed placement after the clock tree failed on four cells. The die is now 90 x 90 um, about half full.
+
+**Clock trees on gated clocks.** Left to find its own clock nets, the tree builder put a tree of three clkbuf_16 on each of the column's gated clocks (4 to 8 flip-flops each) and another on cmp_clk once it was a clock. The gated clocks' trees took 6.6 pJ of the column's 16.3 pJ a conversion (the flow bench's power script on that routed netlist). The tree is now built from clk alone, of clkbuf_2 and clkbuf_4 without dummy loads, and the column's clock gates drive their registers directly.
+
+**No gating check on the comparator's clock gate.** OpenSTA infers a clock gating check only where the gated clock reaches a register, and the gated cmp_clk leaves the block through a port, so the enable of that gate was unconstrained. The constraints state the check as a data check against the gate's clock pin, with multicycles that pair the same edges as an inferred check. A hold repair once put a delay cell between the latch and that gate, so the constraints find the enable from the gate and the flow bench follows buffers from each latch to its gate.
+
+**Zero setup slack from borrowing latches.** The latch of the comparator's clock gate opens at the edge that launches its enable, and the dac gate's latch takes ref_code late in the low half, so both borrow and report a slack of exactly 0. The flow bench leaves a borrowing latch's end out of setup_slack_ns, whose margin then shows on the path after the latch. A borrow beyond the latch's limit is negative and still counts.
+
+**Loads set after a power report are ignored.** OpenROAD keeps the power it has computed, so a set_load after the first power query changed the delays but not the power. The flow bench runs each window's power in two sessions, with the routed loads and with the 256 columns' loads, each set before the activity is read.
+
+**Crashes on port queries.** get_ports -of_objects a net with -filter crashed this OpenROAD (signal 11 in dbNetwork::direction), and get_nets -of_objects a port is refused. The power script compares port names with all_inputs instead.
+
+**Column energy above its targets.** A column takes 11.3 pJ a conversion and 7.5 pJ a static motion conversion at tt_025C_1v80 (flow bench, routed netlist), against design targets of 5 and 2.5 pJ. The table splits a conversion. In the static motion conversion the column's own 6.0 pJ is mostly the four clock-gate latches (1.8 pJ), the column's logic (1.9 pJ), which follows the broadcast trial steps although the search is gated off, and the dac and flag registers clocked by the two trials (1.3 pJ). The sequencer's side adds 1.5 pJ.
+
+| Part | Energy a conversion |
+|---|---|
+| dac register, 8 flip-flops clocked 9 times | 3.35 pJ |
+| dac clock gate, its latch and the gated clock's net | 1.41 pJ |
+| code, flag and comparator clock gates | 1.42 pJ |
+| column logic | 1.71 pJ |
+| port buffers of the column | 1.78 pJ |
+| code register | 0.36 pJ |
+| a 256th of the sequencer's side (clock line 0.45, cmp_clk 0.23, trial steps 0.25, switch lines 0.26 pJ) | 1.32 pJ |
+
+A latch and AND gate cost about 39 fJ a clock cycle whether the gate is open or not, and the kit's integrated gate (sky130_fd_sc_hd__dlclkp_1) costs the same in its Liberty. A flip-flop's clock pin costs about 47 fJ a cycle with or without a reset. The 9 fF a line that each other column adds is below this column's own pins on load (43 fF) and up_trial (38 fF), which move twice a conversion.
+
 ## Model
 
 **Top-plate parasitic from capacitors alone.** The first characterisation took each top plate's parasitic from the capacitors in the netlist (21.4 fF on TOPP, 20.5 fF on TOPN) and the follower's transfer from the column voltage at the sampler's edge. The model's codes then ran up to 2 LSB below the transistors' near full scale at tt, -40 C (channel bench, extracted core). The top plates read 1.9 to 5.6 mV above the model's (a copy of the characterisation deck at tt, -40 C with the top plates measured), because the comparator's input devices and the samplers' junctions load them as devices and not as capacitors. The characterisation now sets the N array's parasitic from the top plate's step when bit 6 is set (about 40 fF), keeps the netlist's P-N difference, and reads the follower's transfer back from the P array's top plate, so the model's top plates equal the transistors' at code 8.
