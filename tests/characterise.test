@@ -97,6 +97,47 @@ test edge-garbled {a decision that is not a number fails} -body {
     characterise::decision_edge {-1 0 1} {0 nan? 1.8} 0.9
 } -returnCodes error -match glob -result {*not a number*}
 
+# Transfer deck
+
+# Write the transfer deck for a made-up point and return its lines
+proc transfer_lines {} {
+    set deck [file join [tcltest::temporaryDirectory] transfer.sp]
+    set point [dict create corner tt vdd 1.8 vpix 1.3 header header.spice netlist cells.spice \
+        unit_width 1.3 unit_length 1.3]
+    characterise::transfer_deck /project $point $deck
+    set channel [open $deck r]
+    set lines [split [read $channel] \n]
+    close $channel
+    file delete $deck
+    return $lines
+}
+
+# Times of the PWL points at which a bench line has stepped up
+proc rises {lines name} {
+    set line [lsearch -inline -glob $lines "v$name ${name}_source 0 pwl(*"]
+    regexp {pwl\(([^)]*)\)} $line -> text
+    set times {}
+    set previous 0.0
+    foreach {time value} $text {
+        if {$value > $previous} {
+            lappend times $time
+        }
+        set previous $value
+    }
+    return $times
+}
+
+test transfer-lead-in {the N array holds a dark sample before level 0's signal is sampled} -body {
+    set lines [transfer_lines]
+    set samp_n [rises $lines samp_n]
+    set samp_p [rises $lines samp_p]
+    list [llength $samp_n] [expr {[lindex $samp_n 0] < [lindex $samp_p 0]}] [expr {[lindex $samp_n 1] > [lindex $samp_p 0]}]
+} -result {2 1 1}
+
+test transfer-reset-level {the reset level is read at level 0's own N sample} -body {
+    lsearch -inline -glob [transfer_lines] {meas tran pd_n *}
+} -match glob -result {* when v(samp_n)=0.9 fall=2}
+
 # Top plate
 
 test top-plate-charge {charge sharing of a step on one group} -body {

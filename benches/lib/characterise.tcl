@@ -384,25 +384,32 @@ proc characterise::sampler_lines {vdd samp_p samp_n} {
 }
 
 # Signal samples without the search, one for each exposure
-# The first level runs cycles 1 to 6 of a conversion, holds the N array on code 8
-# for a cycle and on code 72, 64 units higher, for one more. Each later level takes
-# the column reset, the signal sample and the pixel reset alone. The photocurrent
-# lowers the photodiode from its reset level during the P array's column reset and
-# is off through the sampling window.
+# A dark reset sample (cycles 5 and 6 of a conversion) leads in. The first level
+# then runs cycles 1 to 6 of a conversion, holds the N array on code 8 for a cycle
+# and on code 72, 64 units higher, for one more. Each later level takes the column
+# reset, the signal sample and the pixel reset alone. The photocurrent lowers the
+# photodiode from its reset level during the P array's column reset and is off
+# through the sampling window.
 proc characterise::transfer_deck {root point deck} {
     variable levels
     variable level_step
     variable pd_capacitance
     set vdd [dict get $point vdd]
     set period 500e-9
-    set first 1.2e-6
+    set first 1.7e-6
     set stop [expr {[level_start $levels $first $period] + 100e-9}]
 
-    set col_rst [list 0 $first]
-    set sel {}
-    set pix_rst [list 0.2e-6 [expr {$first - 100e-9}]]
+    # Lead in with a dark reset sample
+    # The N top plate must sit below VCM while level 0's signal is sampled, as it does
+    # after any conversion. Left at its operating point (1.69 V at tt), it held the
+    # comparator's floating tail 0.15 V higher through that sample than at the other
+    # levels, and level 0's P top plate read 1.5 mV low.
+    set lead [expr {$first - 2 * $period}]
+    set col_rst [list 0 [expr {$lead + $period}]]
+    set sel [list [expr {$lead + $period}] $first]
+    set pix_rst [list 0.2e-6 [expr {$lead + $period - 100e-9}]]
     set samp_p {}
-    set samp_n {}
+    set samp_n [list $lead $first]
     set dac6 [list [expr {$first + 7 * $period}] [expr {$first + 8 * $period}]]
     set wave [list 0 0]
     for {set level 0} {$level < $levels} {incr level} {
@@ -445,7 +452,7 @@ proc characterise::transfer_deck {root point deck} {
         lappend lines "meas tran pd_p_$level find v(pd) when v(samp_p)=$half fall=[expr {$level + 1}]"
         lappend lines "meas tran top_p_$level find v(xchannel.topp) at=[format %.6g $held]"
     }
-    lappend lines "meas tran pd_n find v(pd) when v(samp_n)=$half fall=1"
+    lappend lines "meas tran pd_n find v(pd) when v(samp_n)=$half fall=2"
     lappend lines "meas tran top_n find v(xchannel.topn) at=[format %.6g [expr {$first + 6.8 * $period}]]"
     lappend lines "meas tran top_moved find v(xchannel.topn) at=[format %.6g [expr {$first + 7.8 * $period}]]"
     lappend lines ".endc" ".end"

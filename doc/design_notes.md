@@ -144,7 +144,7 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Top-plate parasitic from capacitors alone.** The first characterisation took each top plate's parasitic from the capacitors in the netlist (21.4 fF on TOPP, 20.5 fF on TOPN) and the follower's transfer from the column voltage at the sampler's edge. The model's codes then ran up to 2 LSB below the transistors' near full scale at tt, -40 C (channel bench, extracted core). The top plates read 1.9 to 5.6 mV above the model's (a copy of the characterisation deck at tt, -40 C with the top plates measured), because the comparator's input devices and the samplers' junctions load them as devices and not as capacitors. The characterisation now sets the N array's parasitic from the top plate's step when bit 6 is set (about 40 fF), keeps the netlist's P-N difference, and reads the follower's transfer back from the P array's top plate, so the model's top plates equal the transistors' at code 8.
 
-**Reset sample above the signal sample.** At the reset level the N top plate sits 0.9 to 2.0 mV above what the P array's transfer gives it, at each of the seven channel points (`signoff sim` of the channel bench, extracted core). The reset sample follows the pixel reset by 1 us, while the signal sample follows an exposure. The characterisation runs cycles 1 to 6 of a conversion once, reads this difference there, and adds it to the comparator's threshold. The signal samples at the other exposures take the column reset, the sample and the pixel reset alone, which keeps the block runs near 45 CPU-seconds a point (60 with seven points at once).
+**Reset sample above the signal sample.** At the reset level the N top plate sits 0.9 to 2.0 mV above what the P array's transfer gives it, at each of the seven channel points (`signoff sim` of the channel bench, extracted core). The reset sample follows the pixel reset by 1 us, while the signal sample follows an exposure. The characterisation runs cycles 1 to 6 of a conversion once, reads this difference there, and adds it to the comparator's threshold. The signal samples at the other exposures take the column reset, the sample and the pixel reset alone, which keeps the block runs near 45 CPU-seconds a point (60 with seven points at once). Most of this difference came from the transfer run's own first level (see Dark step a code low in the model, below).
 
 **Comparator decisions scattered by the solver's tolerance.** Trials that sample both arrays from a driven column and clock the comparator once gave decisions that did not turn once along a rising input. At ff_hot, -40 C with a dark column a rising sweep read 0000111111111101111 and a falling one 1111110000000000100, and the thresholds seemed to follow the previous decision and to move by up to 2.7 mV with the common level. The StrongARM's first nodes swapped their lead about 25 ns into the evaluation against 1.8 mV of input. With reltol=1e-4 every sweep turned exactly once, rising and falling sweeps gave the same edge at tt, at tt, 85 C and at ff_hot, -40 C, and the edges lay within 0.7 mV of what the capacitances alone predict. The transistor ramp at ff_hot, -40 C moved two codes by one. The channel bench and the characterisation now run at reltol=1e-4, which takes the ramp at ff_hot, -40 C from 107 CPU-seconds (clean-clone CI run of commit 2d3784a) to 187 (the same deck at reltol=1e-4, run alone), on the extracted core. The characterisation measures the threshold near a dark and near a full-scale column, and the model's threshold moves linearly with the common level between them.
 
@@ -154,3 +154,13 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **First decision of a run.** The first comparator decision after the start of a transient came out low whatever its input (+2.7 mV in a falling sweep). A trial at the sweep's first difference now leads each run and is not counted.
 
+**Dark step a code low in the model.** The channel bench read the dark step as 7 on the transistors and 6 in the model at tt and at tt, -40 C (`signoff sim` of the channel bench, model against the extracted core). Its swing of -2.2 mV puts it near the edge of code 7. With bit 0 on trial at tt, the extracted core's top plates differed by +0.22 mV 10 ns before the decision (a copy of the channel deck), and the model's by +0.48 mV against a threshold of 0.97 mV, of which 1.54 mV was the N top plate's lift over the P array's transfer. The model thus put the difference 1.28 mV (0.66 LSB) below the transistors', against 0.6 mV or less on the other unsaturated steps. The lift came from the transfer run, whose level 0 was sampled with the N top plate still at its operating point (1.69 V), above VCM. That held the comparator's floating tail at 1.39 V through the sample, and the tail then fell 0.31 V before the top plate was read, against 0.13 to 0.15 V at the later levels and in a conversion. Level 0's P top plate read 1.55 mV low (copies of the transfer run and the channel deck at tt). The follower fit bent at its dark end to meet that level and the lift took the same error, so the two cancel except near the reset level. The follower's slope near dark (0.10 mV on this step), the comparator trials' 0.4 mV grid (0.17 mV) and the parasitic each moved it less. The transfer run now leads in with a dark reset sample, so the N top plate sits below VCM as it does after any conversion. The lift reads 0.06 mV at tt (was 1.54) and -0.02 to 0.10 mV at the other points (was 0.98 to 2.05), and the model reads 7 for the dark step at tt and at tt, -40 C. model_error_lsb stays 1 at every point.
+
+| Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
+|---|---|---|---|---|---|---|---|
+| model_steps_differing, before | 4 | 6 | 2 | 1 | 3 | 3 | 2 |
+| model_steps_differing, after | 3 | 3 | 3 | 2 | 3 | 3 | 2 |
+| model_mean_difference_lsb, before | 0.125 | 0.125 | 0.125 | 0.062 | 0.188 | 0.188 | 0.000 |
+| model_mean_difference_lsb, after | 0.188 | 0.062 | 0.188 | -0.125 | 0.188 | 0.188 | 0.125 |
+
+Every step that still differs lies within 0.26 LSB of the model's own decision level, where the two dark steps lay 0.25 and 0.37 LSB from it before. All but the two at ss_cold, -40 C read a code high, the dark steps at tt, 85 C and ff_hot at both temperatures among them. In a search the comparator decides about 0.2 to 0.3 mV higher on its measured top plates than in the single trials that place the model's threshold (a copy of the channel deck at tt against a 0.1 mV sweep of the trials), and the dark step after a full-scale conversion also carries the channel's memory (memory_lsb -0.26), which the model does not have. On the model bench the INL fell from 1.11, 0.91 and 1.23 LSB to 0.68, 0.87 and 0.59 LSB at tt, ss_cold and ff_hot, and the DNL reads 0.04 LSB or less (`signoff sim` of the model bench).
