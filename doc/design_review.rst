@@ -255,3 +255,130 @@ low-threshold switches onto the column at ff_hot, nor noise, the controller or
 the flow. It found no fault in the order of the gate edges at the end of cycles
 2 and 6, and did not check the select's 1 ns margins, which
 benches/drivers_timing.sp measures (1.9 ns at the least, ff_hot, schematic).
+
+Signed-off channel and motion-mode plan
+---------------------------------------
+
+The signed-off channel was rerun and read before the motion mode was planned
+(G1 to G4), and the motion mode, the split controller and the drawing of the
+arrays and drivers were reviewed by hand calculation from the specification
+and the changed plan alone (M1 to M5). G2 and M2 belong to the drawing of the
+arrays and drivers, which is the next piece of work, and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - G1
+     - tt, flow bench: the routed controller took 46.0 pJ a conversion
+       against the analog channel's 11.7 pJ, so in the always-on use the
+       follower's saving was spent again in clocking 40 flip-flops.
+     - high
+     - The controller is split into nerca_seq, one a sensor, and nerca_col,
+       one a column. The column's DAC, code and flag registers are clocked
+       through latch-based clock gates only in the cycles that change them,
+       and the sequencer broadcasts the bit on trial, so a column keeps no
+       trial register.
+     - flow bench (routed netlist, tt_025C_1v80): column_energy_pj,
+       column_motion_energy_pj and sequencer_energy_pj beside
+       controller_energy_pj; design targets of 5 and 2.5 pJ for a column
+     - yes; the targets are missed (see the figures in the README)
+   * - G2
+     - Every point, model bench: model_dnl reads the fine ramp's own
+       resolution, because the model's group capacitances are unit counts
+       times one measured unit, so no capacitor mismatch or wiring error can
+       reach it.
+     - medium
+     - Open. Each group's weight is to be measured on the extracted arrays and
+       given to the model, with a fixed-seed mismatch run of the drawn N
+       array's weights.
+     - row array_dnl of the core's configuration and model_dnl on measured
+       weights, with the drawn arrays
+     - no; listed in signoff/pending (array_dnl, model_measured_capacitances)
+   * - G3
+     - Every point, channel bench: model_agreement read exactly its limit,
+       1 LSB, at all seven points, with the dark step a code low in the model
+       at tt, so a drift would first show as a failure.
+     - low
+     - The channel bench prints beside model_error_lsb the number of ramp
+       steps at which the model and the transistors differ
+       (model_steps_differing) and their mean signed difference
+       (model_mean_difference_lsb). doc/design_notes.md gives the dark step's
+       cause.
+     - channel bench at every point; ``signoff sim`` at tt gave 4 steps
+       differing and a mean of +0.125 LSB (dark step 6 against 7, three steps
+       one code high), model against extracted core
+     - yes
+   * - G4
+     - Every landing: the sign-off took 90.1 CPU-minutes of the 120
+       budgeted, and the motion bench and the extracted arrays both add to it.
+     - medium
+     - The motion bench is held to 15 CPU-minutes over its three corners, and
+       a channel point on the extracted arrays is to be measured before they
+       go into every row.
+     - .ci/run prints its CPU and wall time; the motion bench prints cpu_s at
+       each corner
+     - yes
+   * - M1
+     - tt, motion bench with a constant photocurrent: the photodiode
+       integrates 5 us after a conversion and 6 us after a motion conversion,
+       so a conversion after a motion conversion reads about 20% more signal
+       and every case would be scored as an error.
+     - high
+     - Each exposure is an integrated swing, and the bench sizes each
+       photocurrent from its own window (controller::photocurrent). The README
+       and the datasheet state that ref_code and the motion conversion must
+       come from frames of equal period.
+     - tests/controller.test (a window after a motion conversion is 5.5 us
+       against 4.5 us); the motion bench's printed swings, equal within
+       2.5 mV for each motion conversion and the full conversion after it
+     - yes
+   * - M2
+     - Drawn N array, any corner: metal3 bottom-plate trunks under a metal4
+       top plate laid over the whole grid add about 1 fF each, which puts the
+       127 to 128 step about 1.5 LSB off.
+     - high
+     - Open. The top plate is to be strapped on metal4 over the unit rows
+       only, with the bottom-plate tracks on metal3 between the rows.
+     - row array_dnl on the extracted array, with the drawn arrays
+     - no; listed in signoff/pending (array_dnl, nerca_cdac_layout)
+   * - M3
+     - Logic bench, th 4, ref_code 100, input 104.5 LSB: the planted up trial
+       at ref + th reports a change inside the 1 LSB band where either answer
+       is allowed, so the fault would never be caught.
+     - medium
+     - The logic bench judges exactly against the model's code for the same
+       input. The 1 LSB band belongs to the transistor motion bench alone.
+     - logic bench (ref_code 0, 1, 5, 100, 128, 240, 254 and 255, th 0, 1, 4
+       and 15, inputs half an LSB either side of each threshold, a stretch
+       that changes mode at every conversion); fault up_trial_at_ref_plus_th
+       caught with 84 failures, and the case of this finding among them
+     - yes
+   * - M4
+     - tt, a static motion conversion: cmp_clk, the trial step and the switch
+       lines reach every column, about 0.9 pJ a column that a 256th of
+       nerca_seq's energy does not count.
+     - medium
+     - The flow bench attributes every routed instance to the sequencer's or
+       the column's side by hierarchy and by the nets that the flow's own
+       cells share, loads each broadcast line with 255 more columns' 9 fF of
+       pin and wire, and divides the sequencer's side by 256.
+     - flow bench: 26 broadcast lines, the sequencer's side, and a column's
+       share of it in both windows
+     - yes
+   * - M5
+     - Every landing after the motion mode: a motion bench of 74 us a point
+       costs about 12 CPU-minutes over three corners.
+     - low
+     - The bench's line is 15 CPU-minutes. The photocurrent scaling of M1
+       adds no conversion.
+     - the motion bench's cpu_s: 64.7, 62.6 and 61.1 CPU-seconds at tt,
+       ss_cold and ff_hot (``signoff sim``, one corner at a time, extracted
+       core), 3.1 CPU-minutes in all
+     - yes

@@ -1,6 +1,6 @@
 # NERCA
 
-NERCA is a column readout channel for an always-on, motion-triggered vision sensor on SKY130. It reads one 3T pixel through a dynamic source follower and converts the double-sampled pixel signal to 8 bits in 14 cycles of a 2 MHz clock (143 kS/s), from 1.62 to 1.98 V and -40 to 85 C.
+NERCA is a column readout channel for an always-on, motion-triggered vision sensor on SKY130. It reads one 3T pixel through a dynamic source follower and converts the double-sampled pixel signal to 8 bits in 14 cycles of a 2 MHz clock (143 kS/s), from 1.62 to 1.98 V and -40 to 85 C. In motion mode it compares the same double sample with the code that the sensor's frame memory holds for the pixel, and converts the pixel only where it changed by more than a threshold.
 
 The column has no current sink. A reset switch grounds the column line, the selected pixel's follower then charges the line and one capacitor array for 0.5 us, and the array's top plate is opened at that instant. The follower draws no static current, which is the point of the design. The signal level is held on the P array and the reset level on the N array, and a successive-approximation search on the N array, judged by a StrongARM comparator, finds the code.
 
@@ -10,10 +10,13 @@ The column has no current sink. A reset switch grounds the column line, the sele
                       select           nerca_switches    +-- nerca_cdac N (reset, searched) -TOPN-+
                                        column reset,            ^ dac7..dac0, BOT_G, BOT_LATE_G
                                        top-plate samplers       |
-  clock, references --> nerca_ctrl (SystemVerilog, d_cosim) --> nerca_drivers --> every switch gate
+  clock, motion, th --> nerca_seq (one a sensor) --> nerca_col (one a column) --> nerca_drivers --> every switch gate
+  frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
 The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The line, the two arrays and the drivers stay schematics with estimated wire loads.
+
+The controller is two modules. nerca_seq is shared by every column of a sensor. It counts the cycles, takes the mode and the threshold, drives the switch lines and the comparator clock, and broadcasts the step of the search. nerca_col is repeated in each column. It holds the DAC code and the result, makes the two motion trials and gates its comparator's clock where the pixel did not change. nerca_ctrl joins one of each, and it is what the benches, d_cosim and the flow run.
 
 ## Results
 
@@ -57,6 +60,39 @@ memory_lsb is the difference between a dark conversion after a full-scale one an
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, and the leaf schematics have not changed since.
 
+## Motion mode
+
+A motion conversion takes 16 cycles (8 us). Its first six cycles are the double sample of a conversion. The N array then makes two trials against the stored code ref_code with the threshold th, and the search of cycles 9 to 16 runs only in a column whose pixel changed.
+
+| Cycle | Step | N array (dac) | Taken at the next rising edge |
+|---|---|---|---|
+| 1 to 6 | double sample, as in a conversion | last value held | |
+| 7 | up trial | ref_code + th + 1 | up = cmp_out, so the code is at least ref_code + th + 1 |
+| 8 | down trial | ref_code - th | down = not cmp_out, so the code is at most ref_code - th - 1 |
+| 9 to 16, changed | bits 7 to 0 | search | as in a conversion |
+| 9 to 16, unchanged | none, comparator clock gated off | held | |
+
+A trial whose level lies outside the codes is not made. Its comparator pulse is gated off and its decision is 0, so up stays 0 where ref_code + th + 1 exceeds 255 and down stays 0 where ref_code - th is below 1. At the first rising edge of the next conversion valid pulses, changed is up or down, up gives the sign (brighter), and code holds the new code where changed is 1. An unchanged motion conversion leaves code as it was. After a conversion-mode result, changed and up are 0.
+
+motion and th are taken at the first rising edge of a conversion, so the two modes can alternate from one conversion to the next without a warm-up, and a change in the middle of a conversion acts from the next one. ref_code must be stable from the end of cycle 6 to the end of cycle 8. The frame memory must write code back at every valid pulse of a conversion-mode result and at every valid pulse with changed high.
+
+The photodiode integrates from one reset sample to the next signal sample, so its swing scales with the frame period. ref_code and the motion conversion must come from frames of equal period, or the difference includes the change of exposure time. The benches define each exposure as the integrated swing and size its photocurrent from its own window (4.5 us after a conversion, 5.5 us after a motion conversion).
+
+The stored code and both trials pass through the same double-sampled transfer of the same channel, so the follower's threshold and every offset of the column cancel in the difference. What remains is the pixel's change, the temporal noise of the two frames and quantisation. The motion bench requires a change to be reported when the full conversion's code lies th + 2 or more from ref_code, and no change at th - 1 or less. A decision within 1 LSB of a threshold may go either way.
+
+### Choosing th
+
+The photodiode's reset noise enters each conversion twice, because the signal and the reset samples follow different resets. A frame difference therefore carries four independent resets, 2 x 0.41 = 0.81 mV rms of kT/C on 25 fF at 27 C, beside the readout noise of two conversions (the noise bench's estimate, 0.24 mV a conversion at tt and 0.29 mV at ff_hot, gives 0.34 and 0.41 mV). That is about 0.88 mV rms at tt and 0.98 mV at ff_hot, 85 C, or 0.40 and 0.44 LSB at 2.2 mV of photodiode swing a code. The table gives the chance that an unchanged pixel reports a change, from two quantised conversions with that noise.
+
+| th | False change a pixel a frame, tt | Same, ff_hot, 85 C | Least change always reported |
+|---|---|---|---|
+| 0 | 0.32 | 0.33 | 2 LSB |
+| 1 | 1.6e-3 | 2.5e-3 | 3 LSB |
+| 2 | 4e-8 | 2e-7 | 4 LSB |
+| 3 | 3e-15 | 7e-14 | 5 LSB |
+
+In a 256 x 256 sensor at 30 frames a second, a th of 2 gives about 0.1 false changes a second at tt and 0.4 at ff_hot, 85 C, and a th of 3 none that matter. Every step of th costs 1 LSB of sensitivity. The noise figures are .noise estimates (noise bench, extracted core) and the kT/C figure is computed, so leave one step of margin where the pixel's own capacitance or the temperature differs.
+
 ## The real-number model
 
 model/nerca_model.sv models the analog channel for the controller's simulations: the follower as a polynomial of the photodiode voltage at the sampling instant, charge sharing on each array's binary groups, dummy and top-plate parasitic, and the comparator with a threshold that moves with its inputs' common level. benches/lib/characterise.tcl writes its parameters for any point from the channel's own netlist, through one conversion without the search, signal samples at ten exposures and comparator trials driven through the arrays. The channel bench runs it at its own point and converts the ramp's photodiode levels through the model, and the model bench (benches/model.tcl) runs it at each corner and converts a ramp of about 21 inputs a code to measure DNL and INL. The parameters are listed in the datasheet.
@@ -87,6 +123,20 @@ The pictures are made by `make pictures` from the built layouts and are generate
 | col_rst, sel, pix_rst, samp_p, samp_n, bot_p, bot_n, dac7 to dac0, cmp_clk | in | controller outputs at logic levels |
 | cmp_out | out | comparator decision, high when TOPP is above TOPN |
 
+The controller adds these ports.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | 2 MHz clock |
+| rst_n | in | asynchronous reset, low active, released in the low half of a clock cycle |
+| cmp_out | in | the channel's decision |
+| motion | in | 1 for a motion conversion, taken at the first rising edge of a conversion |
+| th[3:0] | in | motion threshold in LSB, taken with motion |
+| ref_code[7:0] | in | the frame memory's code for this pixel, stable from the end of cycle 6 to the end of cycle 8 |
+| col_rst, sel, pix_rst, samp_p, samp_n, bot_p, bot_n, dac[7:0], cmp_clk | out | the channel's control lines, cmp_clk gated where the pixel did not change |
+| code[7:0], valid | out | last code and its one-cycle pulse, at the first rising edge of the next conversion |
+| changed, up | out | motion result, with valid |
+
 ## Changes from the plan
 
 The channel keeps the plan's levels and conversion sequence. These choices differ from it, each for the reason given.
@@ -101,6 +151,11 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
 - The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
 - The channel bench, the offset benches and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
+- The frame memory's input is named ref_code, because `ref` is a keyword of SystemVerilog.
+- nerca_seq takes th with motion at the first edge of a conversion and broadcasts it, so a column keeps no copy of it. It also broadcasts the bit on trial as a one-hot bus, load (cycle 6), up_trial (cycle 7) and down_trial (cycle 8). A column then needs no trial register, and its search register updates as dac = decided | trial >> 1.
+- valid comes from nerca_seq, because every column finishes at the same edge.
+- nerca_col clocks its DAC register, its code register and its motion flags through three latch-based clock gates, and gates its comparator's clock through a fourth. In a conversion the DAC register is clocked at 9 edges and the code register at one. In an unchanged motion conversion they are clocked at 2 edges and none.
+- A trial outside the codes leaves the DAC code where it was, because the comparator's pulse in that cycle is gated off and moving the array would only cost energy.
 - The model's follower transfer is read back from the P array's top plate, not from the column, and its top-plate parasitic comes from the N top plate's step when bit 6 is set (about 40 fF, of which the netlist's capacitors hold 21 fF). The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
 
 ## Using it
@@ -112,6 +167,12 @@ Run the 16-step photodiode ramp through the whole channel at the typical corner 
     make ramp
 
 It builds the netlists, the controller and the layouts, simulates for about 5 minutes (the ramp, then the block runs and the model at the same point), and exits 0 when the channel has converted every step, even while rows of other benches are still open.
+
+Run the motion bench's sequence at the typical corner and print each exposure's code, decision and verdict:
+
+    make motion
+
+It simulates a warm-up, a mid-scale conversion and four motion conversions with th = 4, each followed by a full conversion of the same exposure, in about a minute and a half. Each motion line gives the stored code, changed, up, the code and the full conversion's code, and says whether the result was right.
 
 Run the tests (unit tests, the controller's testbench, the d_cosim smoke test and the sign-off of both configurations, the core first). This is the command that CI runs:
 
@@ -126,10 +187,10 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 | xschem/ | leaf schematics, one block a sheet |
 | spice/ | nerca_channel.spice, the channel above the leaves |
 | layout/ | one Magic script a drawn cell, and the picture script |
-| rtl/ | the controller and its d_cosim wrapper |
+| rtl/ | the controller (sequencer, column register, clock gate and the module that joins them) and its d_cosim wrapper |
 | model/ | the real-number model of the analog channel |
 | flow/ | the controller's ORFS configuration, constraints, flow script and gate-level testbench |
-| benches/ | testbench decks, command benches and their Tcl measurements, block and crossed-corner configurations |
+| benches/ | testbench decks, command benches and their Tcl measurements, the bench frame memory, block and crossed-corner configurations |
 | tests/ | tcltest suites, the controller testbench, test inputs and planted faults |
 | signoff/ | the two sign-off configurations, the lock's copies and the pending list |
 | doc/ | datasheet, design review, design notes, plots and layout pictures, and the plot script |

@@ -138,7 +138,7 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Empty router report at zero violations.** The detailed router writes an empty DRC report when it finishes clean, so an empty file cannot be told from a lost one. The flow bench reads the DRC markers of the routed database and checks them against the router's own count.
 
-**Controller energy above the channel's.** The routed controller takes 46 pJ a conversion at tt_025C_1v80 (6.57 uW over 7 us, flow bench, gate-level activity of one conversion), four times the channel's 11.5 pJ. The clock tree and the 40 flip-flops take most of it. The specification reports this figure apart from the channel's 30 pJ, and no row bounds it. Gating the clocks of dac, trial and code, which change only in the search and at the last cycle, is the first change to try. It was not made here.
+**Controller energy above the channel's.** The routed controller takes 46 pJ a conversion at tt_025C_1v80 (6.57 uW over 7 us, flow bench, gate-level activity of one conversion), four times the channel's 11.5 pJ. The clock tree and the 40 flip-flops take most of it. The specification reports this figure apart from the channel's 30 pJ, and no row bounds it. The controller is now split into a sequencer, one a sensor, and a column register whose registers are clocked through gates, and the flow bench reports a column's share (the entries below).
 
 **Placement full after the split.** With the sequencer and the column synthesised apart and the motion trials added, the cells filled 82% of the 70 x 70 um die and the detailed placement after the clock tree failed on four cells. The die is now 90 x 90 um, about half full.
 
