@@ -1,6 +1,6 @@
-# Core layout
+# Drawn cells
 
-LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp
+LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp nerca_cdac nerca_hold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -15,14 +15,20 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $(BUILD)/layout/$*/$*.gds || { tail -n 20 $(BUILD)/layout/$*.log; echo "magic wrote no $*.gds"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
 
+# the comparator and the arrays share their drawing helpers, and both arrays their grid
+$(BUILD)/layout/nerca_comp.gds: layout/drawing.tcl
+$(BUILD)/layout/nerca_cdac.gds $(BUILD)/layout/nerca_hold.gds: layout/drawing.tcl layout/nerca_array.tcl
+
 # Layout pictures
 
 .PHONY: pictures
 
 pictures: $(addprefix doc/,$(addsuffix .png,$(LAYOUT_CELLS)))
 
-# the pixel is a narrow column cell
+# the pixel is a narrow column cell and the arrays are tall
 PICTURE_WIDTH_nerca_pixel := 160
+PICTURE_WIDTH_nerca_cdac := 400
+PICTURE_WIDTH_nerca_hold := 400
 
 # plot through an X display, because Magic's null display has no layer colours
 doc/%.png: $(BUILD)/layout/%.gds layout/picture.tcl

@@ -211,28 +211,3 @@ C {lab_pin.sym} 1160 1290 0 1 {name=l120 lab=B0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1260 0 0 {name=CD model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 1 {name=l121 lab=TOP}
 C {lab_pin.sym} 1320 1290 0 1 {name=l122 lab=BD}
-T {Wire estimates} -600 -200 0 0 0.3 0.3 {}
-C {capa.sym} -560 -100 0 0 {name=CWTOP m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -130 0 1 {name=l123 lab=TOP}
-C {lab_pin.sym} -560 -70 0 1 {name=l124 lab=VSS}
-T {met4 top-plate grid over
-about 50 x 50 u of array} -520 -120 0 0 0.18 0.18 {}
-C {capa.sym} -560 40 0 0 {name=CWCOL m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 10 0 1 {name=l125 lab=COL}
-C {lab_pin.sym} -560 70 0 1 {name=l126 lab=VSS}
-T {column bus along
-the COL switches} -520 20 0 0 0.18 0.18 {}
-C {capa.sym} -560 180 0 0 {name=CWB7 m=1 value=6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 150 0 1 {name=l127 lab=B7}
-C {lab_pin.sym} -560 210 0 1 {name=l128 lab=VSS}
-C {capa.sym} -460 180 0 0 {name=CWB6 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -460 150 0 1 {name=l129 lab=B6}
-C {lab_pin.sym} -460 210 0 1 {name=l130 lab=VSS}
-C {capa.sym} -360 180 0 0 {name=CWB5 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -360 150 0 1 {name=l131 lab=B5}
-C {lab_pin.sym} -360 210 0 1 {name=l132 lab=VSS}
-C {capa.sym} -260 180 0 0 {name=CWB[5:0] m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -260 150 0 1 {name=l133 lab=B4,B3,B2,B1,B0,BD}
-C {lab_pin.sym} -260 210 0 1 {name=l134 lab=VSS}
-T {met3 bottom-plate straps, longest
-under capacitor 7} -560 240 0 0 0.18 0.18 {}

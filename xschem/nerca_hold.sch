@@ -145,28 +145,3 @@ C {lab_pin.sym} 1160 810 0 1 {name=l88 lab=B0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 780 0 0 {name=CD model=cap_mim_m3_1 W=1.3 L=1.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 750 0 1 {name=l89 lab=TOP}
 C {lab_pin.sym} 1320 810 0 1 {name=l90 lab=BD}
-T {Wire estimates} -600 -400 0 0 0.3 0.3 {}
-C {capa.sym} -560 -300 0 0 {name=CWTOP m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -330 0 1 {name=l91 lab=TOP}
-C {lab_pin.sym} -560 -270 0 1 {name=l92 lab=VSS}
-T {met4 top-plate grid over
-about 50 x 50 u of array} -520 -310 0 0 0.18 0.18 {}
-C {capa.sym} -560 -160 0 0 {name=CWCOL m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -190 0 1 {name=l93 lab=COL}
-C {lab_pin.sym} -560 -130 0 1 {name=l94 lab=VSS}
-T {column bus along
-the COL switches} -520 -170 0 0 0.18 0.18 {}
-C {capa.sym} -560 -20 0 0 {name=CWB7 m=1 value=6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -50 0 1 {name=l95 lab=B7}
-C {lab_pin.sym} -560 10 0 1 {name=l96 lab=VSS}
-C {capa.sym} -460 -20 0 0 {name=CWB6 m=1 value=4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -460 -50 0 1 {name=l97 lab=B6}
-C {lab_pin.sym} -460 10 0 1 {name=l98 lab=VSS}
-C {capa.sym} -360 -20 0 0 {name=CWB5 m=1 value=3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -360 -50 0 1 {name=l99 lab=B5}
-C {lab_pin.sym} -360 10 0 1 {name=l100 lab=VSS}
-C {capa.sym} -260 -20 0 0 {name=CWB[5:0] m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -260 -50 0 1 {name=l101 lab=B4,B3,B2,B1,B0,BD}
-C {lab_pin.sym} -260 10 0 1 {name=l102 lab=VSS}
-T {met3 bottom-plate straps,
-longest under capacitor 7} -560 40 0 0 0.18 0.18 {}

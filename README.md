@@ -14,7 +14,7 @@ The column has no current sink. A reset switch grounds the column line, the sele
   frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
-The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The line, the two arrays and the drivers stay schematics with estimated wire loads.
+The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The two arrays are drawn too and pass DRC and LVS in the core's configuration, but the channel still simulates their schematics. The line and the drivers stay schematics with estimated wire loads.
 
 The controller is two modules. nerca_seq is shared by every column of a sensor. It counts the cycles, takes the mode and the threshold, drives the switch lines and the comparator clock, and broadcasts the step of the search. nerca_col is repeated in each column. It holds the DAC code and the result, makes the two motion trials and gates its comparator's clock where the pixel did not change. nerca_ctrl joins one of each, and it is what the benches, d_cosim and the flow run.
 
@@ -104,10 +104,16 @@ model/nerca_model.sv models the analog channel for the controller's simulations:
 | nerca_pixel | 1.36 x 7.71 um | devices stacked on the axis, VPIX, VDDPIX and COL on metal2 over the full height, SEL_G and RST_GB across on metal1, so the pixel's three transistors abut into columns of 1.36 um pitch (the photodiode is a bench model and is not drawn) |
 | nerca_switches | 2.66 x 4.29 um | the two samplers mirror images about the axis, with equal metal2 runs to TOPP and TOPN and one VCM bar between them |
 | nerca_comp | 14.9 x 16.8 um | input pair ABBA between dummies, latch halves and their MIM capacitors mirrored, LP and LN twisted at the centre |
+| nerca_cdac | 66.4 x 119.1 um | 8 x 32 units in common centroid inside a ring of 84 dummy units on VSS, the top plate strapped on metal4 over each column of capacitors, each group's bottom-plate tracks on metal3 in channels between VSS guard tracks and under a metal4 VSS shield, the switches and decode along the bottom edge in one slice a group |
+| nerca_hold | 66.4 x 118.5 um | the grid, top-plate wiring and switch row of nerca_cdac, with one inverter for REF_G in place of the decode |
 
 The pictures are made by `make pictures` from the built layouts and are generated files.
 
 ![nerca_comp](doc/nerca_comp.png) ![nerca_switches](doc/nerca_switches.png) ![nerca_pixel](doc/nerca_pixel.png)
+
+In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch.
+
+![nerca_cdac](doc/nerca_cdac.png) ![nerca_hold](doc/nerca_hold.png)
 
 ## Channel ports
 

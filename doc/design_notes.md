@@ -108,6 +108,24 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Blank layout pictures.** `plot pnm` under Magic's null display drew only a few contact cuts, because the null display loads no layer colours. `make pictures` runs Magic with its X display under xvfb-run.
 
+**A bottom-plate contact on every unit.** With `bconnect 0` the MIM generator still draws its bottom-plate contact, a via3 with a metal4 pad 0.85 um beyond the capacitor, so a 1.3 um unit is a 3.16 x 1.7 um plate of metal3. The arrays turn every other column round, so that the contact ends of two columns face each other across a channel of bottom-plate tracks and their metal4 pads stand between the tracks and the straps.
+
+**Slivers on the unit's plate.** In a trial grid, the metal3 of a via2 drawn in the top cell on a unit's plate was stretched on two sides only, and Magic checked those 0.025 um slivers on their own (met3.1, met3.6, met3.4) although the plate lies under them. Each unit's via2 now sits on a 0.5 um square of metal3 in the top cell.
+
+**Via landings on metal3 and metal4.** Magic asks for 0.025 um of metal3 all round a via2 and 0.005 um of metal4 all round a via3, and the kit's deck for 0.065 um of metal3 round the via2 cut. With the helpers' one-direction stretch the first arrays had 486 short via2 landings in Magic and 348 in the kit's deck on 0.3 um lines, and the via3 of the VSS column stood out of its 0.3 um bar. The arrays land via2 and via3 on squares, and their metal3 lines are 0.34 um wide, at a 0.65 um pitch in the decode.
+
+**Gate links past the PMOS contacts.** The metal1 link from each decode column's PMOS gate contact to its NMOS gate contact reached 0.085 um past the contact of the 1.26 um PMOS, 0.12 um from its source and drain strips (met1.2, 192 places). Each link now ends inside its own contact.
+
+**REF_G beside a lane.** In nerca_hold the inverter's output rose 0.095 um from the dummy unit's VREFN lane (met2.2). Both are REF_G, and they are now joined.
+
+**Wide metal4 over the channels.** The VSS shields over the track channels are wider than 3 um, so they must clear the units' metal4 contact pads by 0.4 um, not 0.3 um (met4.5b, 2640 places in Magic, m4.5ab in the kit's deck).
+
+**A riser under a dummy capacitor.** Once the channels were widened for the guard tracks, group 7's riser ended 1.335 um below a bottom dummy's capacitor (capm.11 asks for 1.34 um, and capm.2b_a in the kit's deck fired too). The bus band now ends 0.4 um below the VSS bar.
+
+**Arrays not redrawn.** `make layout` did not redraw the arrays after a change to their shared grid file, because each GDS depended on its own script alone. The rules now name the shared files.
+
+**Small groups heavier a unit.** In the first drawn arrays each group's extracted coupling from its bottom-plate net to TOP was 0.389 fF a unit for group 7 and 0.398 to 0.422 fF a unit for groups 3 to 0. Groups 5 to 0 together came out 0.41 fF heavier than their share against group 6, and the extracted capacitances put the DNL at code 64 at -0.089 LSB and at code 128 at -0.065 LSB. The same grid without its tracks gave 0.385 fF for every unit, so the excess came from the tracks. The ones next to the plates coupled about 0.8 aF a um to TOP, and the tracks of the small groups are long for their few units. A metal4 VSS shield over each channel and a VSS guard track at each side of it bring every group within 0.008 fF of its share, and the DNL from the extracted capacitances to 0.004 LSB or less. TOP's capacitance to VSS rose from 35.5 to 40.3 fF, the same in both arrays.
+
 ## Controller
 
 **Comparisons written as redirections.** In an ngspice control block `let x = a > b` redirects output to a file named b. The smoke deck uses `gt`.
