@@ -274,4 +274,46 @@ test agreement-garbled {a code that is not a whole number fails} -body {
     measure::agreement {7 x} {7 8}
 } -returnCodes error -match glob -result {*whole codes*}
 
+
+# DNL from group weights
+
+test weights-dnl-ideal {binary weights give no DNL} -body {
+    lassign [measure::weights_dnl {1 2 4 8 16 32 64 128}] worst
+    format %.6f $worst
+} -result {0.000000}
+
+test weights-dnl-scale {the unit does not matter} -body {
+    lassign [measure::weights_dnl {0.5 1 2 4 8 16 32 64}] worst
+    format %.6f $worst
+} -result {0.000000}
+
+test weights-dnl-msb-127 {an MSB of 127 units misses the mid-scale code} -body {
+    lassign [measure::weights_dnl {1 2 4 8 16 32 64 127}] worst carries
+    list [format %.3f $worst] [format %.3f [lindex $carries 7]]
+} -result {1.000 -1.000}
+
+test weights-dnl-lsb-large {a least group 1.2 units wide} -body {
+    # Total 255.2, average 1.000784; the LSB step reads 0.199 and the bit 1 step 0.799 - 1
+    lassign [measure::weights_dnl {1.2 2 4 8 16 32 64 128}] worst carries
+    list [format %.3f $worst] [format %.3f [lindex $carries 0]] [format %.3f [lindex $carries 1]]
+} -result {0.201 0.199 -0.201}
+
+test weights-dnl-order {the worst is found whether the larger error is low or high} -body {
+    set low [lindex [measure::weights_dnl {1.3 2 4 8 16 32 64 128.1}] 0]
+    set high [lindex [measure::weights_dnl {1.1 2 4 8 16 32 64 128.3}] 0]
+    list [expr {$low > 0.29 && $low < 0.31}] [expr {$high > 0.19 && $high < 0.21}]
+} -result {1 1}
+
+test weights-dnl-count {seven weights fail} -body {
+    measure::weights_dnl {1 2 4 8 16 32 64}
+} -returnCodes error -match glob -result {*8 group weights*}
+
+test weights-dnl-garbled {a weight that is not a positive number fails} -body {
+    measure::weights_dnl {1 2 4 x 16 32 64 128}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test weights-dnl-negative {a negative step fails} -body {
+    measure::weights_dnl {1 2 4 -8 16 32 64 128}
+} -returnCodes error -match glob -result {*not a positive number*}
+
 cleanupTests

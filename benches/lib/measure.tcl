@@ -358,3 +358,30 @@ proc measure::agreement {model_codes codes} {
     }
     return [list $largest $differing [expr {double($sum) / [llength $codes]}]]
 }
+
+# DNL of a binary array from its groups' weights, least significant first
+# Every code whose lowest set bit is j steps by w_j less the sum of the lower groups, so the
+# eight carries give every step. Returns the largest magnitude and the DNL at each carry.
+proc measure::weights_dnl {weights} {
+    if {[llength $weights] != 8} {
+        error "weights_dnl needs 8 group weights, not [llength $weights]"
+    }
+    set total 0.0
+    foreach weight $weights {
+        if {![string is double -strict $weight] || $weight <= 0} {
+            error "group weight '$weight' is not a positive number"
+        }
+        set total [expr {$total + $weight}]
+    }
+    set average [expr {$total / 255.0}]
+    set lower 0.0
+    set worst 0.0
+    set carries {}
+    foreach weight $weights {
+        set dnl [expr {($weight - $lower) / $average - 1.0}]
+        lappend carries $dnl
+        set worst [expr {max($worst, abs($dnl))}]
+        set lower [expr {$lower + $weight}]
+    }
+    return [list $worst $carries]
+}
