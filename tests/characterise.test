@@ -41,12 +41,6 @@ test array-unknown-cell {a cell missing from the netlist fails} -body {
     characterise::array_units $cells nerca_cdac
 } -returnCodes error -match glob -result {*no subcircuit nerca_cdac*}
 
-test top-plate-parasitic {capacitors on the top plate in every cell it reaches} -body {
-    set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
-    list [femto [characterise::channel_net_parasitic $cells nerca_channel topp]] \
-        [femto [characterise::channel_net_parasitic $cells nerca_channel topn]]
-} -result {21.00 1.50}
-
 test netlist-missing {a missing netlist fails} -body {
     characterise::subcircuits [file join $cases no_such_netlist.spice]
 } -returnCodes error -match glob -result {*cannot read netlist*}
@@ -144,5 +138,70 @@ test top-plate-charge {charge sharing of a step on one group} -body {
     set capacitances {1e-15 0 0 0 0 0 0 0}
     format %.4f [characterise::top_plate $capacitances 1e-15 2e-15 0.3 {0.5 0.3 0.3 0.3 0.3 0.3 0.3 0.3} 0.3]
 } -result {1.5000}
+
+# Measured capacitances
+
+# Steps of an ideal pair of arrays: 256 units of 4 fF and 40 fF on each top plate, so the
+# whole top plate holds 1064 fF, VREFN and VREFP step by 50 mV, and each N group moves by
+# its share of 0.5 V.
+proc ideal_steps {} {
+    set total [expr {256 * 4e-15 + 40e-15}]
+    set bits [lmap units {1 2 4 8 16 32 64 128} {expr {0.5 * $units * 4e-15 / $total}}]
+    dict create refn_n [expr {0.05 * 256 * 4e-15 / $total}] \
+        refn_p [expr {0.05 * 248 * 4e-15 / $total}] refp_p [expr {0.05 * 8 * 4e-15 / $total}] bits $bits
+}
+
+test measured-ideal {ideal steps give the units, the dummy and the parasitic back} -body {
+    set measured [characterise::measured_capacitances [ideal_steps] 4e-15 256 {1 2 4 8 16 32 64 128 1}]
+    list [lmap c [dict get $measured n] {femto $c}] [femto [dict get $measured dummy_n]] \
+        [femto [dict get $measured parasitic_n]] [femto [lindex [dict get $measured p] 3]] \
+        [femto [lindex [dict get $measured p] 7]] [femto [dict get $measured parasitic_p]]
+} -result {{4.00 8.00 16.00 32.00 64.00 128.00 256.00 512.00} 4.00 40.00 32.00 512.00 40.00}
+
+test measured-short-msb {an MSB step of 127 units reads 127 units} -body {
+    set steps [ideal_steps]
+    set bits [dict get $steps bits]
+    lset bits 7 [expr {[lindex $bits 7] * 127.0 / 128.0}]
+    dict set steps bits $bits
+    set measured [characterise::measured_capacitances $steps 4e-15 256 {1 2 4 8 16 32 64 128 1}]
+    list [femto [lindex [dict get $measured n] 7]] [femto [dict get $measured dummy_n]]
+} -result {508.00 8.00}
+
+test measured-scale {the unit sets the scale and not the ratios} -body {
+    set measured [characterise::measured_capacitances [ideal_steps] 2e-15 256 {1 2 4 8 16 32 64 128 1}]
+    format %.4f [expr {[dict get $measured parasitic_n] / [lindex [dict get $measured n] 0]}]
+} -result {10.0000}
+
+test measured-missing-step {a weights run without the VREFP step fails} -body {
+    set steps [ideal_steps]
+    dict unset steps refp_p
+    characterise::measured_capacitances $steps 4e-15 256 {1 2 4 8 16 32 64 128 1}
+} -returnCodes error -match glob -result {*no refp_p step*}
+
+test measured-seven-bits {seven group steps fail} -body {
+    set steps [ideal_steps]
+    dict set steps bits [lrange [dict get $steps bits] 0 6]
+    characterise::measured_capacitances $steps 4e-15 256 {1 2 4 8 16 32 64 128 1}
+} -returnCodes error -match glob -result {*one step for each*}
+
+test measured-negative {a step the wrong way fails} -body {
+    set steps [ideal_steps]
+    dict set steps refn_n [expr {-[dict get $steps refn_n]}]
+    characterise::measured_capacitances $steps 4e-15 256 {1 2 4 8 16 32 64 128 1}
+} -returnCodes error -match glob -result {*outside 0 to 1*}
+
+test measured-groups-over-array {groups that add to more than their array fail} -body {
+    set steps [ideal_steps]
+    dict set steps refn_n [expr {[dict get $steps refn_n] * 0.9}]
+    characterise::measured_capacitances $steps 4e-15 256 {1 2 4 8 16 32 64 128 1}
+} -returnCodes error -match glob -result {*more than their whole array*}
+
+test step-between {a level against the mean of its neighbours, drift taken out} -body {
+    format %.4f [characterise::step_between {on 1.2 before 1.0 after 1.1} on before after]
+} -result {0.1500}
+
+test step-between-missing {a level that was not read fails} -body {
+    characterise::step_between {on 1.2 before 1.0} on before after
+} -returnCodes error -match glob -result {*after*}
 
 cleanupTests

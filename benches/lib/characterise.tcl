@@ -24,6 +24,9 @@ namespace eval characterise {
     variable vrefp 0.5
     variable vrefn 0.0
     variable vcm 1.45
+
+    # reference step of the weights run
+    variable weight_step 0.05
 }
 
 # Read a number with an optional SPICE scale suffix
@@ -82,32 +85,6 @@ proc characterise::subcircuits {path} {
     return $cells
 }
 
-# Capacitors of a subcircuit on one net, summed, whatever the other plate
-proc characterise::net_capacitance {cells cell net} {
-    if {![dict exists $cells $cell]} {
-        error "the netlist has no subcircuit $cell"
-    }
-    set total 0.0
-    foreach fields [lindex [dict get $cells $cell] 1] {
-        if {[string toupper [string index [lindex $fields 0] 0]] ne "C"} {
-            continue
-        }
-        lassign $fields device plus minus value
-        if {$plus ne $net && $minus ne $net} {
-            continue
-        }
-        set multiplier 1.0
-        foreach field [lrange $fields 4 end] {
-            if {[regexp -nocase {^m=(.+)$} $field -> count]} {
-                set multiplier [number $count]
-            }
-        }
-        if {[regexp -nocase {^c=(.+)$} $value -> value]} {}
-        set total [expr {$total + $multiplier * [number $value]}]
-    }
-    return $total
-}
-
 # Units of each binary group of an array, by bottom-plate net, and the unit's size
 proc characterise::array_units {cells cell} {
     variable groups
@@ -160,35 +137,6 @@ proc characterise::array_units {cells cell} {
         error "$cell has bottom plates [dict keys $counts], not [concat $groups BD]"
     }
     return [list $top $counts $size]
-}
-
-# Parasitic on a channel net: every capacitor on it in the cells that it reaches
-proc characterise::channel_net_parasitic {cells channel_cell net} {
-    set total 0.0
-    foreach fields [lindex [dict get $cells $channel_cell] 1] {
-        if {[string toupper [string index [lindex $fields 0] 0]] ne "X"} {
-            continue
-        }
-        set nodes [lmap field [lrange $fields 1 end] {
-            if {[string first = $field] >= 0} break
-            set field
-        }]
-        set cell [lindex $nodes end]
-        set nodes [lrange $nodes 0 end-1]
-        if {![dict exists $cells $cell]} {
-            continue
-        }
-        set ports [lindex [dict get $cells $cell] 0]
-        if {[llength $ports] != [llength $nodes]} {
-            error "[lindex $fields 0] has [llength $nodes] nodes, $cell has [llength $ports] ports"
-        }
-        foreach node $nodes port $ports {
-            if {[string equal -nocase $node $net]} {
-                set total [expr {$total + [net_capacitance $cells $cell $port]}]
-            }
-        }
-    }
-    return $total
 }
 
 # Least-squares polynomial in (x - center): coefficients from degree 0 up
@@ -331,7 +279,8 @@ proc characterise::code_levels {code} {
 }
 
 # Supplies, references and the channel, driven by bench lines through 1 kohm
-proc characterise::bench_lines {root point {own_dac6 0}} {
+# The code lines named in owned are left for the caller to drive.
+proc characterise::bench_lines {root point {owned {}}} {
     set vdd [dict get $point vdd]
     set lines {}
     lappend lines ".include [dict get $point header]"
@@ -351,12 +300,11 @@ proc characterise::bench_lines {root point {own_dac6 0}} {
     lappend lines "xphotodiode pd 0 bench_photodiode"
 
     # both arrays hold code 8 off the column, so only the samples differ
-    foreach line {dac7 dac6 dac5 dac4 dac2 dac1 dac0} {
-        if {$line ne "dac6" || !$own_dac6} {
-            lappend lines "v$line ${line}_source 0 0"
+    foreach line {dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0} {
+        if {$line ni $owned} {
+            lappend lines "v$line ${line}_source 0 [expr {$line eq "dac3" ? $vdd : 0}]"
         }
     }
-    lappend lines "vdac3 dac3_source 0 $vdd"
     # Tighter than the default tolerance, because at 1e-3 the comparator's decisions
     # within 2.5 mV of its threshold came out either way at ff_hot, -40 C.
     lappend lines ".option method=gear reltol=1e-4"
@@ -385,8 +333,8 @@ proc characterise::sampler_lines {vdd samp_p samp_n} {
 
 # Signal samples without the search, one for each exposure
 # A dark reset sample (cycles 5 and 6 of a conversion) leads in. The first level
-# then runs cycles 1 to 6 of a conversion, holds the N array on code 8 for a cycle
-# and on code 72, 64 units higher, for one more. Each later level takes the column
+# then runs cycles 1 to 6 of a conversion and holds the N array on code 8 for a
+# cycle. Each later level takes the column
 # reset, the signal sample and the pixel reset alone. The photocurrent lowers the
 # photodiode from its reset level during the P array's column reset and is off
 # through the sampling window.
@@ -410,7 +358,6 @@ proc characterise::transfer_deck {root point deck} {
     set pix_rst [list 0.2e-6 [expr {$lead + $period - 100e-9}]]
     set samp_p {}
     set samp_n [list $lead $first]
-    set dac6 [list [expr {$first + 7 * $period}] [expr {$first + 8 * $period}]]
     set wave [list 0 0]
     for {set level 0} {$level < $levels} {incr level} {
         set start [level_start $level $first $period]
@@ -430,10 +377,9 @@ proc characterise::transfer_deck {root point deck} {
     }
 
     set lines [list "* NERCA transfer characterisation at [dict get $point corner]"]
-    lappend lines {*}[bench_lines $root $point 1]
+    lappend lines {*}[bench_lines $root $point]
     lappend lines [pulses col_rst $vdd $col_rst] [pulses sel $vdd $sel] [pulses pix_rst $vdd $pix_rst]
     lappend lines {*}[sampler_lines $vdd $samp_p $samp_n]
-    lappend lines [pulses dac6 $vdd $dac6]
     lappend lines "vcmp_clk cmp_clk_source 0 0"
     lappend lines "iphoto pd 0 [pwl $wave %.6g]"
     lappend lines ".ic v(pd)=[dict get $point vpix]"
@@ -454,9 +400,131 @@ proc characterise::transfer_deck {root point deck} {
     }
     lappend lines "meas tran pd_n find v(pd) when v(samp_n)=$half fall=2"
     lappend lines "meas tran top_n find v(xchannel.topn) at=[format %.6g [expr {$first + 6.8 * $period}]]"
-    lappend lines "meas tran top_moved find v(xchannel.topn) at=[format %.6g [expr {$first + 7.8 * $period}]]"
     lappend lines ".endc" ".end"
     write_deck $deck $lines
+}
+
+# Group weights, dummy and top-plate parasitic of both arrays
+# Both arrays sample the grounded column and hold code 0 (the P array its 8-unit group on
+# VREFP). VREFN then steps by weight_step while the P sampler holds TOPP at VCM, which moves
+# TOPN by its whole array's share, and again while the N sampler holds TOPN, which moves
+# TOPP by its array's share on VREFN. VREFP steps next, which moves TOPP by its 8-unit
+# group's share. Last, each N group alone goes to VREFP for 100 ns between 100 ns of code 0,
+# with both top plates floating as in a search. The other top plate is held during the
+# reference steps, because both plates would otherwise move together and their coupling
+# through the comparator's input pair would count as array.
+proc characterise::weights_deck {root point deck} {
+    variable vrefp
+    variable vrefn
+    variable weight_step
+    set vdd [dict get $point vdd]
+    set sample [list 0.1e-6 0.4e-6]
+    set lines [list "* NERCA array weights at [dict get $point corner]"]
+    lappend lines {*}[bench_lines $root $point {dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0}]
+    lappend lines [pulses col_rst $vdd [list 0 0.5e-6]] [pulses sel $vdd {}] [pulses pix_rst $vdd {}]
+    lappend lines [pulses samp_p $vdd [concat $sample 0.8e-6 1.15e-6]] [pulses bot_p $vdd $sample]
+    lappend lines [pulses samp_n $vdd [concat $sample 1.2e-6 1.95e-6]] [pulses bot_n $vdd $sample]
+    lappend lines "vcmp_clk cmp_clk_source 0 0"
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set start [expr {2.1e-6 + 200e-9 * $bit}]
+        lappend lines [pulses dac$bit $vdd [list $start [expr {$start + 100e-9}]]]
+    }
+
+    # reference steps through their own sources, in place of the bench's constant ones
+    set high_n [expr {$vrefn + $weight_step}]
+    set high_p [expr {$vrefp + $weight_step}]
+    set refn [list 0 $vrefn 0.9e-6 $vrefn 0.901e-6 $high_n 1.05e-6 $high_n 1.051e-6 $vrefn \
+        1.3e-6 $vrefn 1.301e-6 $high_n 1.45e-6 $high_n 1.451e-6 $vrefn]
+    set refp [list 0 $vrefp 1.6e-6 $vrefp 1.601e-6 $high_p 1.75e-6 $high_p 1.751e-6 $vrefp]
+    set lines [lmap line $lines {
+        if {[string match "vrefn refn_source *" $line]} {
+            set line "vrefn refn_source 0 [pwl $refn %.6g]"
+        } elseif {[string match "vrefp refp_source *" $line]} {
+            set line "vrefp refp_source 0 [pwl $refp %.6g]"
+        }
+        set line
+    }]
+    lappend lines ".ic v(pd)=[dict get $point vpix]"
+
+    lappend lines ".control" "set num_threads=1"
+    lappend lines "save v(xchannel.topp) v(xchannel.topn)"
+    lappend lines "tran 5n 3.8u 0 5n"
+    foreach {name side at} {before_n n 0.89 refn_n n 1.04 after_n n 1.14
+                            before_p p 1.29 refn_p p 1.44 after_refn_p p 1.59 refp_p p 1.74 after_refp_p p 1.89} {
+        lappend lines "meas tran $name find v(xchannel.top$side) at=${at}u"
+    }
+    for {set bit 0} {$bit <= 8} {incr bit} {
+        set zero [expr {2.09e-6 + 200e-9 * $bit}]
+        lappend lines "meas tran zero_$bit find v(xchannel.topn) at=[format %.6g $zero]"
+        if {$bit < 8} {
+            lappend lines "meas tran on_$bit find v(xchannel.topn) at=[format %.6g [expr {$zero + 100e-9}]]"
+        }
+    }
+    lappend lines ".endc" ".end"
+    write_deck $deck $lines
+}
+
+# A level against the mean of the levels read before and after it, which takes out drift
+proc characterise::step_between {values name before after} {
+    expr {[dict get $values $name] - ([dict get $values $before] + [dict get $values $after]) / 2.0}
+}
+
+# Model capacitances from the measured top-plate steps
+# Each step is a share of its array's whole top-plate capacitance, so only the ratios are
+# measured. The scale is set so that each array holds total_units units of unit farads,
+# which cancels in the model. The P array's groups other than the 8-unit one share what is
+# left of its array in the proportion of their units, since they always move together.
+proc characterise::measured_capacitances {steps unit total_units p_units} {
+    variable vrefp
+    variable vrefn
+    variable weight_step
+    foreach name {refn_p refn_n refp_p} {
+        if {![dict exists $steps $name]} {
+            error "the weights run gave no $name step"
+        }
+    }
+    if {![dict exists $steps bits] || [llength [dict get $steps bits]] != 8} {
+        error "the weights run needs one step for each of the 8 N groups"
+    }
+    if {[llength $p_units] != 9} {
+        error "the P array needs units for its 8 groups and its dummy"
+    }
+
+    # shares of the whole top-plate capacitance
+    set array_n [expr {[dict get $steps refn_n] / $weight_step}]
+    set group_p [expr {[dict get $steps refp_p] / $weight_step}]
+    set array_p [expr {[dict get $steps refn_p] / $weight_step + $group_p}]
+    set groups_n [lmap step [dict get $steps bits] {expr {$step / ($vrefp - $vrefn)}}]
+    set sum_n [::tcl::mathop::+ {*}$groups_n]
+    foreach share [concat $array_n $array_p $group_p $groups_n] {
+        if {$share <= 0 || $share >= 1} {
+            error [format "a measured share of the top plate reads %.4g, outside 0 to 1" $share]
+        }
+    }
+    if {$sum_n >= $array_n || $group_p >= $array_p} {
+        error "the groups measure more than their whole array"
+    }
+
+    # the scale that puts total_units units on each array
+    set total_n [expr {$total_units * $unit / $array_n}]
+    set total_p [expr {$total_units * $unit / $array_p}]
+    set others [expr {[::tcl::mathop::+ {*}$p_units] - [lindex $p_units 3]}]
+    set rest [expr {($array_p - $group_p) * $total_p}]
+    set capacitance_p {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {$bit == 3} {
+            lappend capacitance_p [expr {$group_p * $total_p}]
+        } else {
+            lappend capacitance_p [expr {$rest * [lindex $p_units $bit] / $others}]
+        }
+    }
+    return [dict create \
+        n [lmap share $groups_n {expr {$share * $total_n}}] \
+        dummy_n [expr {($array_n - $sum_n) * $total_n}] \
+        parasitic_n [expr {(1.0 - $array_n) * $total_n}] \
+        p $capacitance_p \
+        dummy_p [expr {$rest * [lindex $p_units 8] / $others}] \
+        parasitic_p [expr {(1.0 - $array_p) * $total_p}]]
 }
 
 # Comparator trials through the arrays, the column driven from the bench
@@ -593,10 +661,8 @@ proc characterise::run {root point} {
     set dir [dict get $point dir]
     set trial_cpu 0.0
 
-    # capacitances from the netlist
+    # unit size and the P array's units from the netlist, used for scale and proportion only
     set cells [subcircuits [dict get $point netlist]]
-    set channel_cells [subcircuits [file join $root spice nerca_channel.spice]]
-    set cells [dict merge $cells $channel_cells]
     lassign [array_units $cells nerca_hold] top_p units_p size_p
     lassign [array_units $cells nerca_cdac] top_n units_n size_n
     if {$size_p ne $size_n} {
@@ -604,17 +670,14 @@ proc characterise::run {root point} {
     }
     dict set point unit_width [lindex $size_p 0]
     dict set point unit_length [lindex $size_p 1]
-    set parasitic_p [channel_net_parasitic $cells nerca_channel topp]
-    set parasitic_n [channel_net_parasitic $cells nerca_channel topn]
-    puts "characterise: P groups [dict values $units_p], N groups [dict values $units_n], unit [join $size_p x] um"
-    puts [format "characterise: top-plate capacitors in the netlist P %.2f fF, N %.2f fF" [expr {$parasitic_p * 1e15}] [expr {$parasitic_n * 1e15}]]
+    set p_units [lmap group [concat $characterise::groups BD] {dict get $units_p $group}]
 
     # conversions without the search, and the unit capacitance
     set deck [file join $dir transfer.sp]
     transfer_deck $root $point $deck
     puts "characterise: $levels conversions without the search"
     lassign [spice::run $deck [file join $dir transfer.log]] text transfer_seconds
-    set names [list unit_current pd_n top_n top_moved]
+    set names [list unit_current pd_n top_n]
     for {set level 0} {$level < $levels} {incr level} {
         lappend names pd_p_$level top_p_$level
     }
@@ -623,28 +686,34 @@ proc characterise::run {root point} {
     if {$unit <= 0} {
         error "the unit capacitor reads [format %.3g $unit] F"
     }
-    foreach side {p n} units [list $units_p $units_n] {
-        set capacitance($side) {}
-        for {set bit 0} {$bit < 8} {incr bit} {
-            lappend capacitance($side) [expr {[dict get $units B$bit] * $unit}]
-        }
-        set dummy($side) [expr {[dict get $units BD] * $unit}]
-    }
 
-    # top-plate parasitic from the N array's step of 64 units, the netlist's P-N difference kept
-    # The step also holds the comparator's input and the samplers' junctions, which the
-    # netlist carries as devices and not as capacitors.
-    set step [expr {[dict get $values top_moved] - [dict get $values top_n]}]
-    if {$step <= 0} {
-        error "the N top plate did not rise when bit 6 was set"
+    # group weights, dummy and top-plate parasitic, measured on both arrays
+    set deck [file join $dir weights.sp]
+    weights_deck $root $point $deck
+    lassign [spice::run $deck [file join $dir weights.log]] weights_text weights_seconds
+    set names {before_n refn_n after_n before_p refn_p after_refn_p refp_p after_refp_p}
+    for {set bit 0} {$bit <= 8} {incr bit} {
+        lappend names zero_$bit
+        if {$bit < 8} {
+            lappend names on_$bit
+        }
     }
-    set total_n [expr {[::tcl::mathop::+ {*}$capacitance(n)] + $dummy(n)}]
-    set stray(n) [expr {[lindex $capacitance(n) 6] * ($vrefp - $vrefn) / $step - $total_n}]
-    set stray(p) [expr {$stray(n) + $parasitic_p - $parasitic_n}]
-    if {$stray(n) < 0 || $stray(p) < 0} {
-        error [format "the step of bit 6 gives a negative top-plate parasitic (%.2f fF)" [expr {$stray(n) * 1e15}]]
+    set weights [spice::values $weights_text $names]
+    set steps [dict create \
+        refn_n [step_between $weights refn_n before_n after_n] \
+        refn_p [step_between $weights refn_p before_p after_refn_p] \
+        refp_p [step_between $weights refp_p after_refn_p after_refp_p]]
+    dict set steps bits [lmap bit {0 1 2 3 4 5 6 7} {step_between $weights on_$bit zero_$bit zero_[expr {$bit + 1}]}]
+    set measured [measured_capacitances $steps $unit 256 $p_units]
+    foreach side {p n} {
+        set capacitance($side) [dict get $measured $side]
+        set dummy($side) [dict get $measured dummy_$side]
+        set stray($side) [dict get $measured parasitic_$side]
     }
-    puts [format "characterise: top-plate parasitic P %.2f fF, N %.2f fF from the step of bit 6" [expr {$stray(p) * 1e15}] [expr {$stray(n) * 1e15}]]
+    set weights_unit [lindex $capacitance(n) 0]
+    puts "characterise: N groups [lmap c $capacitance(n) {format %.3f [expr {$c / $weights_unit}]}] units of the least group"
+    puts [format "characterise: top-plate parasitic P %.2f fF, N %.2f fF, dummy N %.2f fF, P 8-unit group %.2f fF, measured" \
+        [expr {$stray(p) * 1e15}] [expr {$stray(n) * 1e15}] [expr {$dummy(n) * 1e15}] [expr {[lindex $capacitance(p) 3] * 1e15}]]
 
     # follower transfer: the level the P array holds, read back from its top plate
     set code8 [code_levels 8]
@@ -726,5 +795,5 @@ proc characterise::run {root point} {
     return [dict create parameters $parameters reset_level $reset_level lowest_level $lowest_level degree $degree \
         residual $residual center $center coefficients $coefficients unit $unit \
         offset $offset slope $slope reset_sample $reset_sample parasitic_p $stray(p) parasitic_n $stray(n) \
-        cpu_s [expr {$transfer_seconds + $trial_cpu}]]
+        cpu_s [expr {$transfer_seconds + $weights_seconds + $trial_cpu}]]
 }
