@@ -1,6 +1,6 @@
 # Core layout
 
-LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp
+LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp nerca_drivers
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 # draw each cell in a folder of its own, since Magic writes its device cells beside it
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	  </dev/null >../$*.log 2>&1
@@ -21,8 +21,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 pictures: $(addprefix doc/,$(addsuffix .png,$(LAYOUT_CELLS)))
 
-# the pixel is a narrow column cell
+# the pixel is a narrow column cell, the drivers a long row
 PICTURE_WIDTH_nerca_pixel := 160
+PICTURE_WIDTH_nerca_drivers := 1200
 
 # plot through an X display, because Magic's null display has no layer colours
 doc/%.png: $(BUILD)/layout/%.gds layout/picture.tcl

@@ -298,35 +298,3 @@ C {lab_pin.sym} 460 2550 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 460 2520 0 1 {name=l220 lab=VSS}
 T {comparator tail and
 precharge gates, 20 fF} 550 2440 0 0 0.18 0.18 {}
-T {Wire estimates} -600 -300 0 0 0.3 0.3 {}
-C {capa.sym} -560 -200 0 0 {name=CW_COL_RST_G m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -230 0 1 {name=l221 lab=COL_RST_G}
-C {lab_pin.sym} -560 -170 0 1 {name=l222 lab=VSS}
-C {capa.sym} -560 -60 0 0 {name=CW_SEL_G m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 -90 0 1 {name=l223 lab=SEL_G}
-C {lab_pin.sym} -560 -30 0 1 {name=l224 lab=VSS}
-T {row line} -520 -70 0 0 0.18 0.18 {}
-C {capa.sym} -560 80 0 0 {name=CW_RST_GB m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 50 0 1 {name=l225 lab=RST_GB}
-C {lab_pin.sym} -560 110 0 1 {name=l226 lab=VSS}
-C {capa.sym} -560 220 0 0 {name=CW_SAMP_P_GB m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 190 0 1 {name=l227 lab=SAMP_P_GB}
-C {lab_pin.sym} -560 250 0 1 {name=l228 lab=VSS}
-C {capa.sym} -560 360 0 0 {name=CW_SAMP_N_GB m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 330 0 1 {name=l229 lab=SAMP_N_GB}
-C {lab_pin.sym} -560 390 0 1 {name=l230 lab=VSS}
-C {capa.sym} -560 500 0 0 {name=CW_BOT_P_G m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 470 0 1 {name=l231 lab=BOT_P_G}
-C {lab_pin.sym} -560 530 0 1 {name=l232 lab=VSS}
-C {capa.sym} -560 640 0 0 {name=CW_BOT_LATE_P_G m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 610 0 1 {name=l233 lab=BOT_LATE_P_G}
-C {lab_pin.sym} -560 670 0 1 {name=l234 lab=VSS}
-C {capa.sym} -560 780 0 0 {name=CW_BOT_N_G m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 750 0 1 {name=l235 lab=BOT_N_G}
-C {lab_pin.sym} -560 810 0 1 {name=l236 lab=VSS}
-C {capa.sym} -560 920 0 0 {name=CW_BOT_LATE_N_G m=1 value=15f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 890 0 1 {name=l237 lab=BOT_LATE_N_G}
-C {lab_pin.sym} -560 950 0 1 {name=l238 lab=VSS}
-C {capa.sym} -560 1060 0 0 {name=CW_CMP_CLK_G m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -560 1030 0 1 {name=l239 lab=CMP_CLK_G}
-C {lab_pin.sym} -560 1090 0 1 {name=l240 lab=VSS}

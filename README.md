@@ -14,7 +14,7 @@ The column has no current sink. A reset switch grounds the column line, the sele
   frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
-The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The line, the two arrays and the drivers stay schematics with estimated wire loads.
+The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The drivers are drawn too, and signoff/nerca_core.toml times their bottom-plate gap on their extracted netlist, but the channel's rows still simulate their schematic, which no longer carries wire estimates. The line and the two arrays stay schematics with estimated wire loads.
 
 The controller is two modules. nerca_seq is shared by every column of a sensor. It counts the cycles, takes the mode and the threshold, drives the switch lines and the comparator clock, and broadcasts the step of the search. nerca_col is repeated in each column. It holds the DAC code and the result, makes the two motion trials and gates its comparator's clock where the pixel did not change. nerca_ctrl joins one of each, and it is what the benches, d_cosim and the flow run.
 
@@ -186,7 +186,7 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 |---|---|
 | xschem/ | leaf schematics, one block a sheet |
 | spice/ | nerca_channel.spice, the channel above the leaves |
-| layout/ | one Magic script a drawn cell, and the picture script |
+| layout/ | one Magic script a drawn cell, their shared drawing helpers, and the picture script |
 | rtl/ | the controller (sequencer, column register, clock gate and the module that joins them) and its d_cosim wrapper |
 | model/ | the real-number model of the analog channel |
 | flow/ | the controller's ORFS configuration, constraints, flow script and gate-level testbench |

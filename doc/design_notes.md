@@ -108,6 +108,10 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Blank layout pictures.** `plot pnm` under Magic's null display drew only a few contact cuts, because the null display loads no layer colours. `make pictures` runs Magic with its X display under xvfb-run.
 
+**Metal3 short of the track-end vias in the drivers.** Both DRC decks found the via2 at each end of the drivers' four metal3 tracks enclosed by 0.04 um of metal3 along the track (m3.4, 0.065 um). Each track stopped at the edge of its end via's metal3, which the via helper stretches across the track and not along it. The tracks now run 0.17 um past their outer vias.
+
+**Bottom-plate gap read short at the default tolerance.** At ff_hot the drivers_gap bench on the extracted drivers read 1.31 ns, against 1.53 ns with 20 ps steps, because the solver crossed the output edges in steps of up to the 0.5 ns limit. The deck sets reltol to 1e-4, which reads every corner within 0.015 ns of the 20 ps run at the same cost (about 9 s a corner).
+
 ## Controller
 
 **Comparisons written as redirections.** In an ngspice control block `let x = a > b` redirects output to a file named b. The smoke deck uses `gt`.
