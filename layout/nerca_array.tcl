@@ -4,11 +4,18 @@ drc off
 units microns
 snap internal
 
-source [file join [file dirname [info script]] drawing.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 # Land via2 and via3 all round, because the array's metal3 lines are no wider than a landing.
 set viaspec(via2) {0.28 metal2 0.045 metal3 {0.025 0.025}}
 set viaspec(via3) {0.32 metal3 0.03 metal4 {0.005 0.005}}
+
+# label a port at a point of the top cell's own metal
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
 
 # stack vias from metal1 up to metal3
 proc stack {x y {along v}} {

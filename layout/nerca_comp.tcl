@@ -5,7 +5,7 @@ units microns
 snap internal
 load nerca_comp
 
-source [file join [file dirname [info script]] drawing.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 # set the rows by diffusion centre
 set yTail 1.0

@@ -1,6 +1,6 @@
 # Drawn cells
 
-LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp nerca_cdac nerca_hold
+LAYOUT_CELLS := nerca_pixel nerca_switches nerca_comp nerca_drivers nerca_cdac nerca_hold
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
@@ -8,16 +8,15 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(addprefix $(BUILD)/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 # draw each cell in a folder of its own, since Magic writes its device cells beside it
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	  </dev/null >../$*.log 2>&1
 	@test -s $(BUILD)/layout/$*/$*.gds || { tail -n 20 $(BUILD)/layout/$*.log; echo "magic wrote no $*.gds"; exit 1; }
 	mv $(BUILD)/layout/$*/$*.gds $@
 
-# the comparator and the arrays share their drawing helpers, and both arrays their grid
-$(BUILD)/layout/nerca_comp.gds: layout/drawing.tcl
-$(BUILD)/layout/nerca_cdac.gds $(BUILD)/layout/nerca_hold.gds: layout/drawing.tcl layout/nerca_array.tcl
+# both arrays draw their grid from one file
+$(BUILD)/layout/nerca_cdac.gds $(BUILD)/layout/nerca_hold.gds: layout/nerca_array.tcl
 
 # Layout pictures
 
@@ -25,8 +24,9 @@ $(BUILD)/layout/nerca_cdac.gds $(BUILD)/layout/nerca_hold.gds: layout/drawing.tc
 
 pictures: $(addprefix doc/,$(addsuffix .png,$(LAYOUT_CELLS)))
 
-# the pixel is a narrow column cell and the arrays are tall
+# the pixel is a narrow column cell, the drivers a long row and the arrays tall
 PICTURE_WIDTH_nerca_pixel := 160
+PICTURE_WIDTH_nerca_drivers := 1200
 PICTURE_WIDTH_nerca_cdac := 400
 PICTURE_WIDTH_nerca_hold := 400
 

@@ -6,7 +6,7 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
@@ -31,16 +31,13 @@ proc via {layer x y {along v}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# generate a kit device once for each set of sizes, and put its origin at x y
+# generate a kit device and put its origin at x y
 proc place {name generator x y orient args} {
-    set key [list $generator {*}$args]
-    if {![info exists ::generated($key)]} {
-        units internal
-        set ::generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$generator {*}$args]
-        units microns
-    }
+    units internal
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$generator {*}$args]
+    units microns
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $::generated($key) {*}$orient child 0 0
+    getcell $cell {*}$orient child 0 0
     identify $name
 }
 
@@ -61,11 +58,4 @@ proc tap {kind x1 x2 y} {
     rect ${kind}c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect locali [expr {$x1 + 0.04}] [expr {$y - 0.17}] [expr {$x2 - 0.04}] [expr {$y + 0.17}]
     rect mcon [expr {$x1 + 0.25}] [expr {$y - 0.085}] [expr {$x2 - 0.25}] [expr {$y + 0.085}]
-}
-
-# label a port at a point of the top cell's own metal
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
 }

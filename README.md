@@ -14,7 +14,7 @@ The column has no current sink. A reset switch grounds the column line, the sele
   frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
-The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The two arrays are drawn too and pass DRC and LVS in the core's configuration, but the channel still simulates their schematics. The line and the drivers stay schematics with estimated wire loads.
+The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The drivers are drawn too, and the channel simulates them from their extracted netlist as well, while signoff/nerca_core.toml times their bottom-plate gap on it. The two arrays are drawn and measured by the arrays bench of the core's configuration, but the channel still simulates their schematics, which no longer carry wire estimates. The line stays a schematic with an estimated load.
 
 The controller is two modules. nerca_seq is shared by every column of a sensor. It counts the cycles, takes the mode and the threshold, drives the switch lines and the comparator clock, and broadcasts the step of the search. nerca_col is repeated in each column. It holds the DAC code and the result, makes the two motion trials and gates its comparator's clock where the pixel did not change. nerca_ctrl joins one of each, and it is what the benches, d_cosim and the flow run.
 
@@ -111,7 +111,7 @@ The pictures are made by `make pictures` from the built layouts and are generate
 
 ![nerca_comp](doc/nerca_comp.png) ![nerca_switches](doc/nerca_switches.png) ![nerca_pixel](doc/nerca_pixel.png)
 
-In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch.
+In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch. The arrays bench of the core's configuration reads a DNL of 0.097 LSB at most over its 30 mismatch samples at tt (array_dnl, at most 0.25 LSB), and no difference between the two arrays' attenuations at any corner (array_match).
 
 ![nerca_cdac](doc/nerca_cdac.png) ![nerca_hold](doc/nerca_hold.png)
 
@@ -192,7 +192,7 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 |---|---|
 | xschem/ | leaf schematics, one block a sheet |
 | spice/ | nerca_channel.spice, the channel above the leaves |
-| layout/ | one Magic script a drawn cell, and the picture script |
+| layout/ | one Magic script a drawn cell, their shared drawing helpers, and the picture script |
 | rtl/ | the controller (sequencer, column register, clock gate and the module that joins them) and its d_cosim wrapper |
 | model/ | the real-number model of the analog channel |
 | flow/ | the controller's ORFS configuration, constraints, flow script and gate-level testbench |
