@@ -36,6 +36,17 @@ test array-missing-group {an array without one group fails} -body {
     characterise::array_units $cells broken
 } -returnCodes error -match glob -result {*no unit on bottom plate B6*}
 
+test array-extracted {an extracted array: lower-case plates, the dummy ring skipped} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_extracted.spice]]
+    lassign [characterise::array_units $cells nerca_cdac] top counts size
+    list $top [dict get $counts B7] [dict get $counts B0] [dict get $counts BD] [dict size $counts] $size
+} -result {TOP 2 1 1 9 {1.3 1.3}}
+
+test array-unit-off-top {a unit between a bottom plate and ground fails} -body {
+    set cells [characterise::subcircuits [file join $cases arrays_extracted.spice]]
+    characterise::array_units $cells stray
+} -returnCodes error -match glob -result {*X1 does not reach the top plate*}
+
 test array-unknown-cell {a cell missing from the netlist fails} -body {
     set cells [characterise::subcircuits [file join $cases arrays_netlist.spice]]
     characterise::array_units $cells nerca_cdac

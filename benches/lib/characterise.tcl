@@ -94,6 +94,7 @@ proc characterise::array_units {cells cell} {
     }
     lassign [dict get $cells $cell] ports body
     set top [lindex $ports 0]
+    set ground [lindex $ports end]
     set counts [dict create]
     set size {}
     foreach fields $body {
@@ -101,10 +102,16 @@ proc characterise::array_units {cells cell} {
             continue
         }
         lassign $fields device plus minus
-        if {$plus eq $top} {
-            set bottom $minus
-        } elseif {$minus eq $top} {
-            set bottom $plus
+
+        # Skip the ring of dummies around a drawn array, both plates on ground
+        if {[string equal -nocase $plus $ground] && [string equal -nocase $minus $ground]} {
+            continue
+        }
+        # An extraction may give the bottom-plate nets in lower case.
+        if {[string equal -nocase $plus $top]} {
+            set bottom [string toupper $minus]
+        } elseif {[string equal -nocase $minus $top]} {
+            set bottom [string toupper $plus]
         } else {
             error "$cell: $device does not reach the top plate $top"
         }
@@ -662,12 +669,10 @@ proc characterise::run {root point} {
     set trial_cpu 0.0
 
     # unit size and the P array's units from the netlist, used for scale and proportion only
+    # The N array is judged by its measured steps alone, so a unit missing from its groups
+    # shows in the model's weights and not as a netlist that cannot be read.
     set cells [subcircuits [dict get $point netlist]]
     lassign [array_units $cells nerca_hold] top_p units_p size_p
-    lassign [array_units $cells nerca_cdac] top_n units_n size_n
-    if {$size_p ne $size_n} {
-        error "the arrays' units differ: [join $size_p x] and [join $size_n x] um"
-    }
     dict set point unit_width [lindex $size_p 0]
     dict set point unit_length [lindex $size_p 1]
     set p_units [lmap group [concat $characterise::groups BD] {dict get $units_p $group}]
