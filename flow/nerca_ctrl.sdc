@@ -10,6 +10,10 @@ create_clock -name clk -period 500 [get_ports clk]
 set cmp_clk_source [get_pins -of_objects [get_nets cmp_clk_shared] -filter "direction == output"]
 create_generated_clock -name cmp_clk -source [get_ports clk] -edges {2 3 4} $cmp_clk_source
 
+# Column register clocks
+# The sequencer's clock gates pass clk to the columns' registers, so clk propagates through
+# them and STA infers a gating check on each gate. These lines need no clock of their own.
+
 # Propagate the clock once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]

@@ -31,19 +31,24 @@ module nerca_ctrl (
     logic       load;
     logic       up_trial;
     logic       down_trial;
-    logic [7:0] trial;
+    logic [7:0] bit_clock;
+    logic       trial_clock;
+    logic       flag_clock;
+    logic       result_clock;
 
     nerca_seq sequencer (
         .clk, .rst_n, .motion, .th,
         .col_rst, .sel, .pix_rst, .samp_p, .samp_n, .bot_p, .bot_n,
         .cmp_clk    (cmp_clk_shared),
-        .mode, .threshold, .load, .up_trial, .down_trial, .trial, .valid
+        .mode, .threshold, .load, .up_trial, .down_trial,
+        .bit_clock, .trial_clock, .flag_clock, .result_clock, .valid
     );
 
     nerca_col column (
-        .clk, .rst_n,
+        .rst_n,
         .cmp_clk       (cmp_clk_shared),
-        .mode, .threshold, .load, .up_trial, .down_trial, .trial,
+        .mode, .threshold, .load, .up_trial, .down_trial,
+        .bit_clock, .trial_clock, .flag_clock, .result_clock,
         .cmp_out, .ref_code,
         .cmp_clk_gated (cmp_clk),
         .dac, .code, .changed, .up

@@ -20,7 +20,10 @@ module nerca_seq (
     output logic       load,
     output logic       up_trial,
     output logic       down_trial,
-    output logic [7:0] trial,
+    output logic [7:0] bit_clock,
+    output logic       trial_clock,
+    output logic       flag_clock,
+    output logic       result_clock,
     output logic       valid
 );
 
@@ -41,6 +44,8 @@ module nerca_seq (
     logic       cmp_rise;
     logic       cmp_fall;
     logic       warm;
+    logic [7:0] trial;
+    logic [7:0] bit_enable;
 
     // Advance the cycle count
     assign first_edge = cycle == 5'd0
@@ -145,6 +150,22 @@ module nerca_seq (
         else
             trial <= trial >> 1;
     end
+
+    // Gate the columns' register clocks
+    // Each clock pulses only at the edges that can change its registers, and every column
+    // shares it, so the gates cost a column little. Search bit i is set where the search starts
+    // or where bit i + 1 is resolved, and resolved at the end of its own trial. The motion trial
+    // register takes both trial codes, the search flag is decided at the load edge and after
+    // the down trial, and the result is taken with the last bit.
+    assign bit_enable = {8{load}} | trial | (trial >> 1);
+
+    for (genvar i = 0; i < 8; i++) begin : bit_gates
+        nerca_clock_gate gate (.clk, .enable(bit_enable[i]), .gated(bit_clock[i]));
+    end
+
+    nerca_clock_gate trial_gate (.clk, .enable((mode && load) || up_trial), .gated(trial_clock));
+    nerca_clock_gate flag_gate (.clk, .enable(load || down_trial), .gated(flag_clock));
+    nerca_clock_gate result_gate (.clk, .enable(trial[0]), .gated(result_clock));
 
     // Pulse valid at the first edge of the next conversion
     // valid is held off for the warm-up conversion after reset, whose arrays start from an

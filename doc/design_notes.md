@@ -152,19 +152,26 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Crashes on port queries.** get_ports -of_objects a net with -filter crashed this OpenROAD (signal 11 in dbNetwork::direction), and get_nets -of_objects a port is refused. The power script compares port names with all_inputs instead.
 
-**Column energy above its targets.** A column takes 11.3 pJ a conversion and 7.5 pJ a static motion conversion at tt_025C_1v80 (flow bench, routed netlist), against design targets of 5 and 2.5 pJ. The table splits a conversion. In the static motion conversion the column's own 6.0 pJ is mostly the four clock-gate latches (1.8 pJ), the column's logic (1.9 pJ), which follows the broadcast trial steps although the search is gated off, and the dac and flag registers clocked by the two trials (1.3 pJ). The sequencer's side adds 1.5 pJ.
+**Column energy above its targets.** With the dac register clocked through its own gate at 9 edges and four clock gates that saw every clock edge, a column took 11.3 pJ a conversion and 7.5 pJ a static motion conversion. Each search bit now has a clock of its own from the sequencer, which pulses only at the load edge, at the edge that sets the bit and at the edge that resolves it, so the 8 bits take 23 clock edges a conversion instead of 72. The motion trial register, the flags and the result take shared clocks of their own in the same way, and the column has no clk pin. dac is taken from the search register, or from the trial register in motion mode until a change is found, through one select. A column now takes 7.75 pJ a conversion and 5.39 pJ a static motion conversion at tt_025C_1v80 (`signoff sim` of the flow bench, routed netlist), against design targets of 5 and 2.5 pJ. The outputs of nerca_ctrl are unchanged: the previous RTL and this one, run side by side in Icarus over 30,000 random conversions of both modes with resets, differed in no cycle. The table splits a conversion.
 
 | Part | Energy a conversion |
 |---|---|
-| dac register, 8 flip-flops clocked 9 times | 3.35 pJ |
-| dac clock gate, its latch and the gated clock's net | 1.41 pJ |
-| code, flag and comparator clock gates | 1.42 pJ |
-| column logic | 1.71 pJ |
-| port buffers of the column | 1.78 pJ |
-| code register | 0.36 pJ |
-| a 256th of the sequencer's side (clock line 0.45, cmp_clk 0.23, trial steps 0.25, switch lines 0.26 pJ) | 1.32 pJ |
+| search register, 8 flip-flops clocked 23 times in all | 1.45 pJ |
+| hold buffers between the search and code registers | 0.38 pJ |
+| column logic, with the dac select | 1.60 pJ |
+| port buffers of the column | 1.77 pJ |
+| comparator clock gate | 0.48 pJ |
+| code register and its clock gate | 0.51 pJ |
+| motion trial register and flags | 0.12 pJ |
+| a 256th of the sequencer's side (bit clocks 0.67, cmp_clk 0.23, switch lines 0.26, other register clocks and steps 0.11, clock tree and sequencer cells 0.17 pJ) | 1.44 pJ |
 
-A latch and AND gate cost about 39 fJ a clock cycle whether the gate is open or not, and the kit's integrated gate (sky130_fd_sc_hd__dlclkp_1) costs the same in its Liberty. A flip-flop's clock pin costs about 47 fJ a cycle with or without a reset. The 9 fF a line that each other column adds is below this column's own pins on load (43 fF) and up_trial (38 fF), which move twice a conversion.
+In a static motion conversion the column's own 3.7 pJ is the trial register and flags (1.0 pJ), which take both trial codes, the search register (0.9 pJ), clocked at the load edge and by the other columns' search while it holds its bits, the logic (0.6 pJ), the port buffers (0.5 pJ) and the comparator clock gate (0.4 pJ). The sequencer's side adds 1.7 pJ, of which the bit clocks take 0.67 pJ.
+
+A pulse on a shared clock costs a column about 29 fJ on the line (its pins and a column pitch of wire) and about 47 fJ in each flip-flop that it clocks. A latch and AND gate on clk would cost about 39 fJ every cycle, which is why the column's gates run on the comparator clock and on the result clock only. The code register's clock passes a second gate in the column, so the hold repair put a delay cell on seven of the search bits. They cost 0.38 pJ a conversion and nothing where the column is not searching.
+
+The select in front of dac moves only at the load edge and at the down trial's edge of a column that changed. A bit that is equal on both sides may glitch there for a gate delay, while the registered dac before it could not.
+
+Two variants were routed and not kept. Showing the trial codes straight from the adders saved one load of the trial register in motion mode, but it needed a multicycle path from ref_code to dac, and its wider select took more than it saved (7.95 and 5.42 pJ). Letting only the bit on trial follow the comparator changed little once synthesised (7.79 and 5.32 pJ).
 
 ## Model
 
