@@ -152,9 +152,11 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
 - The channel bench, the offset benches and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
 - The frame memory's input is named ref_code, because `ref` is a keyword of SystemVerilog.
-- nerca_seq takes th with motion at the first edge of a conversion and broadcasts it, so a column keeps no copy of it. It also broadcasts the bit on trial as a one-hot bus, load (cycle 6), up_trial (cycle 7) and down_trial (cycle 8). A column then needs no trial register, and its search register updates as dac = decided | trial >> 1.
+- nerca_seq takes th with motion at the first edge of a conversion and broadcasts it, so a column keeps no copy of it. It also broadcasts load (cycle 6), up_trial (cycle 7) and down_trial (cycle 8).
+- nerca_seq gates the clock once for every column. It sends one clock a search bit, which pulses only at the load edge and at the edges where that bit or the one above it is resolved, and one clock each for the motion trial register, the search flag and the result. A column has no clock pin of its own. Its search bits are clocked 23 times in a conversion in all, against 72 for an 8-bit register clocked at every step, and a bit's own value tells whether an edge sets it or resolves it. 11 gates in the sequencer serve every column, where a gate in each column would cost every column about 0.6 pJ a conversion.
+- nerca_col gates its comparator's clock and its code register's clock itself, because both depend on whether its own pixel changed.
+- dac comes from the search register, or in motion mode from a trial register until a change is found, through one select. Where the select moves (the load edge, and the end of the down trial in a changed column), a bit that is equal on both sides may glitch for a gate delay. Both edges fall while BOT_LATE_G still holds the decode off or before the comparator is clocked, so the array does not act on it.
 - valid comes from nerca_seq, because every column finishes at the same edge.
-- nerca_col clocks its DAC register, its code register and its motion flags through three latch-based clock gates, and gates its comparator's clock through a fourth. In a conversion the DAC register is clocked at 9 edges and the code register at one. In an unchanged motion conversion they are clocked at 2 edges and none.
 - A trial outside the codes leaves the DAC code where it was, because the comparator's pulse in that cycle is gated off and moving the array would only cost energy.
 - The model's follower transfer is read back from the P array's top plate, not from the column, and its top-plate parasitic comes from the N top plate's step when bit 6 is set (about 40 fF, of which the netlist's capacitors hold 21 fF). The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
 
