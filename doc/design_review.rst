@@ -281,14 +281,16 @@ arrays and drivers, which is the next piece of work, and stay open here.
        follower's saving was spent again in clocking 40 flip-flops.
      - high
      - The controller is split into nerca_seq, one a sensor, and nerca_col,
-       one a column. The column's DAC, code and flag registers are clocked
-       through latch-based clock gates only in the cycles that change them,
-       and the sequencer broadcasts the bit on trial, so a column keeps no
-       trial register.
-     - flow bench (routed netlist, tt_025C_1v80): column_energy_pj,
-       column_motion_energy_pj and sequencer_energy_pj beside
-       controller_energy_pj; design targets of 5 and 2.5 pJ for a column
-     - yes; the targets are missed (see the figures in the README)
+       one a column. The sequencer gates the clock once for every column and
+       sends each search bit a clock of its own, so the column has no clock
+       pin and its search bits take 23 clock edges a conversion instead of
+       72. The column gates only its comparator's clock and its code
+       register's.
+     - flow bench (routed netlist, tt_025C_1v80, clean-clone run of
+       b643510): column_energy_pj 7.75 and column_motion_energy_pj 5.39,
+       against design targets of 5 and 2.5 pJ (11.34 and 7.52 with four
+       clock gates in the column)
+     - yes; both targets missed, listed in signoff/pending
    * - G2
      - Every point, model bench: model_dnl reads the fine ramp's own
        resolution, because the model's group capacitances are unit counts
@@ -311,9 +313,10 @@ arrays and drivers, which is the next piece of work, and stay open here.
        (model_steps_differing) and their mean signed difference
        (model_mean_difference_lsb). doc/design_notes.md gives the dark step's
        cause.
-     - channel bench at every point; ``signoff sim`` at tt gave 4 steps
-       differing and a mean of +0.125 LSB (dark step 6 against 7, three steps
-       one code high), model against extracted core
+     - channel bench at every point; the clean-clone run of b643510 gave 2
+       or 3 steps differing at each of the seven points and means of -0.13
+       to +0.19 LSB, model against extracted core. The dark step came from
+       an artifact of the characterisation and now reads 7 at tt
      - yes
    * - G4
      - Every landing: the sign-off took 90.1 CPU-minutes of the 120
@@ -378,7 +381,7 @@ arrays and drivers, which is the next piece of work, and stay open here.
      - low
      - The bench's line is 15 CPU-minutes. The photocurrent scaling of M1
        adds no conversion.
-     - the motion bench's cpu_s: 64.7, 62.6 and 61.1 CPU-seconds at tt,
-       ss_cold and ff_hot (``signoff sim``, one corner at a time, extracted
-       core), 3.1 CPU-minutes in all
+     - the motion bench's cpu_s in the clean-clone run of b643510: 72.7,
+       74.6 and 69.6 CPU-seconds at tt, ss_cold and ff_hot (extracted core),
+       3.6 CPU-minutes in all; the whole run 37.1 CPU-minutes
      - yes

@@ -20,7 +20,7 @@ The controller is two modules. nerca_seq is shared by every column of a sensor. 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 05b9f89, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
+The figures below come from one clean-clone run of `.ci/run` on commit b643510, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. The channel's configuration ended SIGNOFF PASS. The core's configuration ended SIGNOFF OPEN, because its three rows for the arrays and drivers (array_dnl, array_match, drivers_gap) wait for those cells to be drawn and stand in `signoff/pending`. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
@@ -31,21 +31,42 @@ The figures below come from one clean-clone run of `.ci/run` on commit 05b9f89, 
 | follower_energy_ratio | at most 0.25 | 0.123 (5.74 pJ dynamic, 46.5 pJ static) | tt | 0.127 | extracted core |
 | ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold | 2.9% | extracted core |
 | channel_energy | at most 30 pJ | 11.7 pJ (references 0.17 pJ, reported beside it) | tt | 18.3 pJ | extracted core |
-| pixel_offset | at most 3 mV, 1 sigma | 0.11 mV (0.02, 0.03 and 0.11 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.89 mV | extracted core |
+| pixel_offset | at most 3 mV, 1 sigma | 0.11 mV (0.02 to 0.11 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.89 mV | extracted core |
 | core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
-| model_dnl | at most 0.75 LSB | 0.067 LSB (0.050 tt, 0.057 ff_hot) | ss_cold | 0.68 LSB | model |
-| model_inl | at most 2 LSB | 1.23 LSB (1.11 tt, 0.91 ss_cold) | ff_hot | 0.77 LSB | model |
-| model_agreement | at most 1 LSB | 1 LSB at each of the six points (and at tt) | all | 0 | model against extracted core |
+| motion_typical | no wrong result | 0 wrong of 4 motion conversions | tt | | extracted core |
+| motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted core |
+| model_dnl | at most 0.75 LSB | 0.039 LSB (0.035 ff_hot, 0.038 ss_cold) | tt | 0.71 LSB | model |
+| model_inl | at most 2 LSB | 0.87 LSB (0.68 tt, 0.59 ff_hot) | ss_cold | 1.13 LSB | model |
+| model_agreement | at most 1 LSB | 1 LSB at each of the six points (and at tt), on 2 or 3 of the 16 steps | all | 0 | model against extracted core |
 | readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted core |
-| logic_bench | no failure | 0 failures in 33 conversions | | | RTL and model in Icarus |
-| logic_reset | no unknown output | 0 unknown bits | | | RTL in Icarus |
+| logic_bench | no failure | 0 failures in 43 conversions and 138 motion conversions | | | RTL and model in Icarus |
+| logic_reset | no unknown output | 0 unknown bits in three reset windows | | | RTL in Icarus |
 | flow_violations | none | 0 | | | routed controller, sky130hd |
-| flow_setup_slack | at least 0 | 7.696 ns | slow corner, 5% derate | 7.696 ns | routed controller |
-| flow_hold_slack | at least 0 | 0.224 ns | fast corner, 5% derate | 0.224 ns | routed controller |
+| flow_setup_slack | at least 0 | 1.773 ns (7.311 ns at the fast corner) | slow corner, 5% derate | 1.773 ns | routed controller |
+| flow_hold_slack | at least 0 | 0.102 ns (0.435 ns at the slow corner) | fast corner, 5% derate | 0.102 ns | routed controller |
 
-The controller takes 46.0 pJ a conversion (6.57 uW at tt_025C_1v80 over 7 us), from report_power on the routed netlist with one conversion's activity from a gate-level simulation. The specification reports it apart from the channel's energy.
+The motion bench converts a mid-scale exposure, then makes four motion conversions with th = 4 at about 1 and 8 LSB above and below it, each followed by a full conversion of the same exposure. Its energies come from VDD and VDDPIX over each 8 us motion conversion, the larger of the two of each kind.
 
-The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB, the code next to mid-scale never reached) and a search that keeps a rejected bit by logic_bench (30 failures).
+| Motion bench | tt | ss_cold, -40 C | ff_hot, 85 C |
+|---|---|---|---|
+| wrong results | 0 | 0 | 0 |
+| differences from ref_code judged (full conversion less ref_code) | +1, -2, +8, -14 | +1, -2, +7, -13 | +2, -2, +9, -17 |
+| static_energy_pj, a pixel that did not change (design target 8.5 at tt) | 8.31 | 7.28 | 11.74 |
+| changed_energy_pj, a pixel that changed | 13.61 | 11.31 | 20.91 |
+| cpu_s | 72.7 | 74.6 | 69.6 |
+
+The flow bench reports the controller's energy from report_power on the routed netlist at tt_025C_1v80, with the activity of one conversion and of one static motion conversion from a gate-level simulation. The specification reports the controller apart from the channel's energy. A column's figures count nerca_col's own cells, its port buffers and a 256th of the sequencer's side, whose broadcast lines are each loaded with 255 more columns' 9 fF of pin and wire.
+
+| Controller energy, flow bench | Figure | Design target |
+|---|---|---|
+| nerca_ctrl, one sequencer and one column, a conversion | 56.7 pJ | |
+| nerca_seq with 256 columns' loads, a conversion | 368.9 pJ | |
+| a column's logic, a conversion (column_energy_pj) | 7.75 pJ | 5 pJ, missed |
+| a column's logic, a static motion conversion (column_motion_energy_pj) | 5.39 pJ | 2.5 pJ, missed |
+
+A column's logic in a sensor of 256 columns thus takes 7.75 pJ a conversion beside the analog channel's 11.7 pJ, where the single controller took 46.0 pJ before it was split. Both column targets are missed and stand in `signoff/pending` with the two designs tried.
+
+The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB at each corner, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures).
 
 The channel bench prints the energy a conversion and the model's agreement at every point. The design target is 30 pJ at every point.
 
@@ -54,9 +75,11 @@ The channel bench prints the energy a conversion and the model's agreement at ev
 | energy_pj | 11.7 | 10.9 | 12.9 | 9.9 | 11.0 | 12.3 | 17.7 |
 | fit_error_lsb | 0.77 | 0.76 | 0.78 | 0.73 | 1.00 | 1.09 | 0.93 |
 | model_error_lsb | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_steps_differing | 3 | 3 | 3 | 2 | 3 | 3 | 2 |
+| model_mean_difference_lsb | 0.19 | 0.06 | 0.19 | -0.13 | 0.19 | 0.19 | 0.13 |
 | memory_lsb | -0.26 | -0.26 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. The open items, with their reasons, are in `signoff/pending`. A whole `.ci/run` on 8 cores took 83.9 CPU-minutes and 20.4 minutes of wall time. In that run a channel point took 5.1 to 5.8 CPU-minutes for its ramp and 0.9 to 1.2 for the block runs that feed the model, with every point and bench running at once, so the ramp exceeds the plan's 4.5 CPU-minutes in CI. The ramp and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 37.1 CPU-minutes and 10.6 minutes of wall time. In that run a channel point took 107 to 120 CPU-seconds for its ramp and 25 to 29 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, and the leaf schematics have not changed since.
 
