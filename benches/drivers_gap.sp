@@ -2,8 +2,8 @@ NERCA drivers bottom-plate gap
 
 .include $ROOT/benches/lib/bench_parts.sp
 
-* The arrays are loads from their schematics until they are drawn. The column
-* line is a bench load in every configuration.
+* The column line is a bench load in every configuration. The arrays come from
+* the configuration's own cells, extracted, which take the place of these copies.
 .include $ROOT/build/xschem/nerca_colline.spice
 .include $ROOT/build/xschem/nerca_hold.spice
 .include $ROOT/build/xschem/nerca_cdac.spice

@@ -130,6 +130,14 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Small groups heavier a unit.** In the first drawn arrays each group's extracted coupling from its bottom-plate net to TOP was 0.389 fF a unit for group 7 and 0.398 to 0.422 fF a unit for groups 3 to 0. Groups 5 to 0 together came out 0.41 fF heavier than their share against group 6, and the extracted capacitances put the DNL at code 64 at -0.089 LSB and at code 128 at -0.065 LSB. The same grid without its tracks gave 0.385 fF for every unit, so the excess came from the tracks. The ones next to the plates coupled about 0.8 aF a um to TOP, and the tracks of the small groups are long for their few units. A metal4 VSS shield over each channel and a VSS guard track at each side of it bring every group within 0.008 fF of its share, and the DNL from the extracted capacitances to 0.004 LSB or less. TOP's capacitance to VSS rose from 35.5 to 40.3 fF, the same in both arrays.
 
+## Channel on the drawn arrays
+
+**Unit count refused by the extracted arrays.** The first channel point on the extracted arrays stopped in the characterisation, which counted each array's units by bottom-plate net. The extraction names those nets in lower case (b7, bd) and adds the 84 units of the dummy ring with both plates on VSS. The count now ignores case and skips units whose plates are both on the cell's ground. It also counts the held array alone, because the searched array's weights are measured (the next entry), and an N array with a unit cut from its track then shows in the model's weights instead of stopping the bench (the planted 127-unit MSB reads 127.1 units and model_dnl 1 LSB at tt, `signoff sim` of the model bench on a patched copy).
+
+**Dummy read too large from a reference step.** The model's weights are measured by stepping VREFN and VREFP and each N group alone, and the first run read the N array's dummy as 6.49 fF, where one unit is about 4.4 fF (tt, schematic arrays, `signoff sim` of the channel bench). VREFN moved both top plates together, so their coupling through the comparator's input pair counted as array. Each array's VREFN step is now taken with the other top plate held at VCM by its sampler, as it is in effect while the other array is released in a conversion. The dummy then reads 4.51 fF and the top-plate parasitic 39.2 fF against 37.1 fF.
+
+**Energy up with the drawn arrays.** On the extracted arrays and drivers the channel takes 13.1 pJ a conversion at tt against 11.4 pJ with the arrays as schematics (`signoff sim` of the channel bench, both with the drawn drivers), and 1.4 to 1.9 pJ more at every point. The follower charges each array's bottom-plate wiring, about 400 fF to VSS an array with the guard tracks and shields, to the column level in each sample. A motion conversion whose pixel did not change takes 9.83 pJ at tt, above the plan's 8.5 pJ target, and stands in signoff/pending.
+
 ## Controller
 
 **Comparisons written as redirections.** In an ngspice control block `let x = a > b` redirects output to a file named b. The smoke deck uses `gt`.
