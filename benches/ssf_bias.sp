@@ -1,5 +1,5 @@
 * Static follower bias
 
-* 3.64 uA is 2% above the least bias, 3.56 uA, that the ssf_search bench
-* found at ss_cold on the schematic.
-.param ssf_bias=3.64u
+* 4.39 uA is 2% above the least bias, 4.30 uA, that the ssf_search bench
+* found at ss_cold with every product cell drawn and extracted.
+.param ssf_bias=4.39u

@@ -262,8 +262,8 @@ Signed-off channel and motion-mode plan
 The signed-off channel was rerun and read before the motion mode was planned
 (G1 to G4), and the motion mode, the split controller and the drawing of the
 arrays and drivers were reviewed by hand calculation from the specification
-and the changed plan alone (M1 to M5). G2 and M2 belong to the drawing of the
-arrays and drivers, which is the next piece of work, and stay open here.
+and the changed plan alone (M1 to M5). G2 and M2 were answered with the drawing
+of the arrays and drivers.
 
 .. list-table::
    :header-rows: 1
@@ -297,12 +297,18 @@ arrays and drivers, which is the next piece of work, and stay open here.
        times one measured unit, so no capacitor mismatch or wiring error can
        reach it.
      - medium
-     - Open. Each group's weight is to be measured on the extracted arrays and
-       given to the model, with a fixed-seed mismatch run of the drawn N
-       array's weights.
-     - row array_dnl of the core's configuration and model_dnl on measured
-       weights, with the drawn arrays
-     - no; listed in signoff/pending (array_dnl, model_measured_capacitances)
+     - The characterisation measures each N group's weight, the dummy, the
+       P array's pedestal group and both top-plate parasitics on the
+       extracted arrays at each point, by stepping VREFN and VREFP and each N
+       group alone, and the model takes those values. The arrays bench
+       measures the drawn N array's group steps over 30 fixed-seed mismatch
+       samples (the combined model set, 0.47% um for the MIM capacitor).
+     - arrays bench of the core's configuration: array_dnl 0.097 LSB at
+       most over 30 samples at tt (0.013 to 0.097), extracted arrays;
+       model_dnl on measured weights; the 127-unit MSB, now cut from its
+       track in the layout script, caught by model_dnl (clean-clone run of
+       2f1a2ff)
+     - yes
    * - G3
      - Every point, channel bench: model_agreement read exactly its limit,
        1 LSB, at all seven points, with the dark step a code low in the model
@@ -347,10 +353,15 @@ arrays and drivers, which is the next piece of work, and stay open here.
        top plate laid over the whole grid add about 1 fF each, which puts the
        127 to 128 step about 1.5 LSB off.
      - high
-     - Open. The top plate is to be strapped on metal4 over the unit rows
-       only, with the bottom-plate tracks on metal3 between the rows.
-     - row array_dnl on the extracted array, with the drawn arrays
-     - no; listed in signoff/pending (array_dnl, nerca_cdac_layout)
+     - The top plate is strapped on metal4 over each column of capacitors
+       only, and the bottom-plate tracks run on metal3 in the channels
+       between the columns, between VSS guard tracks and under a metal4 VSS
+       shield, each track ending at its group's last unit.
+     - extraction of both arrays: each group couples 0.385 fF a unit to TOP,
+       every group within 0.008 fF of its share; array_dnl 0.097 LSB at most
+       over 30 samples; array_match 0.000 LSB at the three corners, the two
+       top plates extracting to the same capacitances
+     - yes
    * - M3
      - Logic bench, th 4, ref_code 100, input 104.5 LSB: the planted up trial
        at ref + th reports a change inside the 1 LSB band where either answer

@@ -14,7 +14,7 @@ The column has no current sink. A reset switch grounds the column line, the sele
   frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
-The pixel, the column reset and sampling switches and the comparator form the core. They are drawn in Magic and every row of the channel simulates them from their extracted netlists. The drivers are drawn too, and the channel simulates them from their extracted netlist as well, while signoff/nerca_core.toml times their bottom-plate gap on it. The two arrays are drawn and measured by the arrays bench of the core's configuration, but the channel still simulates their schematics, which no longer carry wire estimates. The line stays a schematic with an estimated load.
+Every product cell of the channel is drawn in Magic: the pixel, the column reset and sampling switches, the comparator, the two arrays and the drivers. Every row of the channel simulates them from their extracted netlists (capacitance only), and signoff/nerca_core.toml judges each drawn cell alone: DRC, LVS, the pixel-path offset of the core, the arrays' DNL and match, and the drivers' bottom-plate gap. Only nerca_colline, the bench's stand-in for the sensor's column wire, stays a schematic.
 
 The controller is two modules. nerca_seq is shared by every column of a sensor. It counts the cycles, takes the mode and the threshold, drives the switch lines and the comparator clock, and broadcasts the step of the search. nerca_col is repeated in each column. It holds the DAC code and the result, makes the two motion trials and gates its comparator's clock where the pixel did not change. nerca_ctrl joins one of each, and it is what the benches, d_cosim and the flow run.
 
@@ -118,9 +118,9 @@ In a 256 x 256 sensor at 30 frames a second, a th of 2 gives about 0.1 false cha
 
 ## The real-number model
 
-model/nerca_model.sv models the analog channel for the controller's simulations: the follower as a polynomial of the photodiode voltage at the sampling instant, charge sharing on each array's binary groups, dummy and top-plate parasitic, and the comparator with a threshold that moves with its inputs' common level. benches/lib/characterise.tcl writes its parameters for any point from the channel's own netlist, through one conversion without the search, signal samples at ten exposures and comparator trials driven through the arrays. The channel bench runs it at its own point and converts the ramp's photodiode levels through the model, and the model bench (benches/model.tcl) runs it at each corner and converts a ramp of about 21 inputs a code to measure DNL and INL. The parameters are listed in the datasheet.
+model/nerca_model.sv models the analog channel for the controller's simulations: the follower as a polynomial of the photodiode voltage at the sampling instant, charge sharing on each array's binary groups, dummy and top-plate parasitic, and the comparator with a threshold that moves with its inputs' common level. benches/lib/characterise.tcl writes its parameters for any point from the channel's own netlist, with the drawn cells extracted, through one conversion without the search, signal samples at ten exposures, a run that steps the references and each N group to measure the arrays' weights, dummy and top-plate parasitic, and comparator trials driven through the arrays. The channel bench runs it at its own point and converts the ramp's photodiode levels through the model, and the model bench (benches/model.tcl) runs it at each corner and converts a ramp of about 21 inputs a code to measure DNL and INL. The parameters are listed in the datasheet.
 
-## Drawn core
+## Drawn cells
 
 | Cell | Size | Drawn as |
 |---|---|---|
@@ -129,10 +129,17 @@ model/nerca_model.sv models the analog channel for the controller's simulations:
 | nerca_comp | 14.9 x 16.8 um | input pair ABBA between dummies, latch halves and their MIM capacitors mirrored, LP and LN twisted at the centre |
 | nerca_cdac | 66.4 x 119.1 um | 8 x 32 units in common centroid inside a ring of 84 dummy units on VSS, the top plate strapped on metal4 over each column of capacitors, each group's bottom-plate tracks on metal3 in channels between VSS guard tracks and under a metal4 VSS shield, the switches and decode along the bottom edge in one slice a group |
 | nerca_hold | 66.4 x 118.5 um | the grid, top-plate wiring and switch row of nerca_cdac, with one inverter for REF_G in place of the decode |
+| nerca_drivers | 53.9 x 11.6 um | two rows of devices, NMOS under PMOS, with the long-channel delay stages of the select and the bottom plates at the left end, inputs along the bottom edge and outputs along the top on metal2 |
+
+Stacked in one column, the channel's cells need a column pitch of 66.4 um, the arrays' width, and about 270 um of height. They cover about 16,700 um2 (the arrays 7,910 and 7,870 um2, the drivers 625, the comparator 250, the switches 11). At the pixel's pitch of 1.36 um a sensor would share each channel among about 49 pixel columns, or place channels at both ends of the pixel array.
+
+nerca_cdac and nerca_hold source layout/nerca_array.tcl, which draws their shared unit grid, common-centroid map, top-plate straps, tracks and switch row, so that the two arrays are one drawing with different decodes. The arrays, the comparator and the drivers source layout/draw.tcl, which holds small painting helpers (rectangles, vias, and a device placed by the kit's generator at a coordinate). The pixel and the switches keep their own copies of the few they use.
 
 The pictures are made by `make pictures` from the built layouts and are generated files.
 
 ![nerca_comp](doc/nerca_comp.png) ![nerca_switches](doc/nerca_switches.png) ![nerca_pixel](doc/nerca_pixel.png)
+
+![nerca_drivers](doc/nerca_drivers.png)
 
 In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch. The arrays bench of the core's configuration reads a DNL of 0.097 LSB at most over its 30 mismatch samples at tt (array_dnl, at most 0.25 LSB), and no difference between the two arrays' attenuations at any corner (array_match).
 
@@ -187,7 +194,11 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - dac comes from the search register, or in motion mode from a trial register until a change is found, through one select. Where the select moves (the load edge, and the end of the down trial in a changed column), a bit that is equal on both sides may glitch for a gate delay. Both edges fall while BOT_LATE_G still holds the decode off or before the comparator is clocked, so the array does not act on it.
 - valid comes from nerca_seq, because every column finishes at the same edge.
 - A trial outside the codes leaves the DAC code where it was, because the comparator's pulse in that cycle is gated off and moving the array would only cost energy.
-- The model's follower transfer is read back from the P array's top plate, not from the column, and its top-plate parasitic comes from the N top plate's step when bit 6 is set (about 40 fF, of which the netlist's capacitors hold 21 fF). The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
+- Each array places its 256 units as 8 columns of 32, not 16 by 16, to keep the cell narrow, with the top plate strapped on metal4 over each column of capacitors and the bottom-plate tracks on metal3 in the channels between columns. The plan's rows become columns, and no track runs under a strap.
+- Each track channel has a VSS guard track at both sides and a metal4 VSS shield over it. Without them the tracks beside the plates coupled to the neighbouring capacitors, and the small groups, whose tracks are long for their few units, came out up to 8% heavier a unit than group 7. The guards and shields add about 5 fF to each top plate's capacitance to VSS, equally in both arrays.
+- The MIM generator draws a bottom-plate contact on every unit whatever its bconnect parameter, so every other column is turned round and the contact ends face each other across the track channels.
+- The model's group weights, dummy and top-plate parasitic are measured at each point by stepping VREFN and VREFP and each N group alone on the extracted arrays, not counted from the netlist. Each array's VREFN step is taken with the other top plate held at VCM, because the two top plates couple through the comparator's input pair. Only the held array's units are counted, for the scale of its groups that never move apart.
+- The model's follower transfer is read back from the P array's top plate, not from the column. The comparator's input devices and the samplers' junctions load the top plates as devices, and with the netlist's capacitors alone the model's codes ran up to 2 LSB off near full scale.
 
 ## Using it
 

@@ -138,6 +138,9 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Energy up with the drawn arrays.** On the extracted arrays and drivers the channel takes 13.1 pJ a conversion at tt against 11.4 pJ with the arrays as schematics (`signoff sim` of the channel bench, both with the drawn drivers), and 1.4 to 1.9 pJ more at every point. The follower charges each array's bottom-plate wiring, about 400 fF to VSS an array with the guard tracks and shields, to the column level in each sample. A motion conversion whose pixel did not change takes 9.83 pJ at tt, above the plan's 8.5 pJ target, and stands in signoff/pending.
 
+**Static bias 15% under the least with the drawn arrays.** The first clean-clone run on the extracted arrays (commit 2f1a2ff) failed ssf_bias at -15.3%: the static follower's least bias that settles at ss_cold rose from 3.56 to 4.30 uA, because the arrays' bottom-plate wiring loads the column while it samples. benches/ssf_bias.sp now holds 4.39 uA, 2.1% above the least (`signoff sim` of ssf_search at ss_cold), and the follower's energy ratio reads 0.124 at tt (7.04 pJ dynamic against 56.8 pJ static, `signoff sim` of the follower bench), both on the extracted channel.
+
+## Controller
 ## Controller
 
 **Comparisons written as redirections.** In an ngspice control block `let x = a > b` redirects output to a file named b. The smoke deck uses `gt`.
