@@ -305,9 +305,9 @@ of the arrays and drivers.
        samples (the combined model set, 0.47% um for the MIM capacitor).
      - arrays bench of the core's configuration: array_dnl 0.097 LSB at
        most over 30 samples at tt (0.013 to 0.097), extracted arrays;
-       model_dnl on measured weights; the 127-unit MSB, now cut from its
-       track in the layout script, caught by model_dnl (clean-clone run of
-       2f1a2ff)
+       model_dnl on measured weights 0.059 to 0.064 LSB; the 127-unit MSB, now cut from its
+       track in the layout script, caught by model_dnl at 0.95 to 1 LSB
+       (clean-clone run of 4588faf)
      - yes
    * - G3
      - Every point, channel bench: model_agreement read exactly its limit,
@@ -395,4 +395,121 @@ of the arrays and drivers.
      - the motion bench's cpu_s in the clean-clone run of b643510: 72.7,
        74.6 and 69.6 CPU-seconds at tt, ss_cold and ff_hot (extracted core),
        3.6 CPU-minutes in all; the whole run 37.1 CPU-minutes
+     - yes
+
+Changed plan: split controller clocking and drawn arrays
+--------------------------------------------------------
+
+The controller's shared clocks (eleven gated clocks from nerca_seq to every
+column, no clock pin in nerca_col) change the plan's controller, so the plan as
+built was reviewed again by one reviewer who had no part in it and got only the
+specification and the changed plan (D1 to D8). The reviewer worked cases by
+hand and did not check kit-dependent figures (switch overdrive, follower gain,
+settling, comparator resolution, charge injection, leakage), the coupling of
+the broadcast lines into the top plates, or the CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - D1
+     - A sensor of 256 columns at a pitch of 66.4 um, the load edge at the
+       end of cycle 6: each broadcast line is about 17 mm long with 2.3 pF of
+       wire, and load falls on the same clock edge at which the eight bit
+       clocks rise to capture it (up_trial, down_trial and the trial and flag
+       clocks alike). The far column keeps load only if its fall arrives later
+       than the bit clocks' rise plus the hold time, and nothing bounds that
+       skew. The flow times one sequencer with one column, whose lines are a
+       few um long.
+     - high
+     - Open. Launch load, up_trial, down_trial, motion and th from the
+       falling clock edge, and drive each gated clock through repeaters
+       along the row, so that each step line settles 250 ns away from every
+       gated edge.
+     - a timing run of nerca_seq with 256 nerca_col at the drawn pitch, at
+       the slow and fast corners with hold, and a SPICE run of one gated clock
+       and one step line as 256 RC sections
+     - no; listed in signoff/pending (sensor_broadcast_timing)
+   * - D2
+     - Motion conversion, up trial: the column takes ref_code + th + 1 at the
+       edge that ends cycle 6, while the port's rule let ref_code change until
+       that edge, so a frame memory built to the rule could put the previous
+       pixel's code into the up trial.
+     - medium
+     - The rule now reads from the falling edge in cycle 6 to the end of cycle
+       8, in the README and the datasheet, and ref_code changes only 10 to
+       200 ns after a falling edge, as the flow's input delays assume.
+     - tests/rtl/nerca_ctrl_tb.sv drives ref_code only from late in cycle 6
+       to early in cycle 9 and unknown otherwise; the flow times ref_code from
+       the falling edge
+     - yes
+   * - D3
+     - Comparator inputs during the search run from about 0.62 V (ff_hot,
+       dark) to 1.30 V (ss_cold, full scale), not the plan's 0.72 to 1.0 V,
+       and an offset that moves with the common level becomes INL.
+     - medium
+     - None in the circuit. The characterisation places the comparator's
+       threshold from trials near a dark and near a full-scale column at
+       each point, through the arrays, and the model's threshold moves
+       linearly with the common level between them.
+     - the characterisation's two comparator trials at each channel point;
+       row model_agreement at the seven points
+     - yes
+   * - D4
+     - Motion bench: every full conversion is stored as ref_code, so each
+       motion conversion after the first is judged against the previous
+       exposure, and an order of +1 then +8 LSB leaves 1.7 LSB to the up
+       threshold.
+     - low
+     - None needed. The bench runs +1, -1, +8 and -8 LSB in that order and
+       prints each case's difference from ref_code.
+     - motion bench: differences +1, -2, +8, -14 at tt, +1, -2, +7, -13 at
+       ss_cold and +2, -2, +9, -17 at ff_hot, extracted core
+     - yes
+   * - D5
+     - A frame difference shares one reset between its two conversions, so
+       its kT/C is sqrt(6) x 0.41 = 1.0 mV rms, not 0.8 mV, and with the
+       readout noise a pixel 1 LSB beyond a threshold is judged wrong about
+       2% of the time in silicon.
+     - low
+     - The README's guide to choosing th uses the three-reset figure (1.06 mV
+       at tt, 1.17 mV at ff_hot) and says that the 1 LSB band holds for the
+       noiseless bench and about 1.5 LSB for a sensor.
+     - reading the README's table against the noise bench's estimates
+     - yes
+   * - D6
+     - Per-column logic energy: a 256th of the sequencer's side already holds
+       one column's share of each broadcast net, so adding the nets' share
+       again would count about 1 pJ twice.
+     - low
+     - None needed. The flow bench adds nerca_col's own cells to a 256th of
+       the sequencer's side with the broadcast lines loaded by 256 columns,
+       and counts each net once.
+     - flow bench: column_energy_pj 7.75 (a 256th of the sequencer's side
+       1.44 pJ, of which the bit clocks take 0.67)
+     - yes
+   * - D7
+     - Drawn arrays: a metal3 stub from a unit's contact to its group's track
+       would have to cross the metal3 VSS guard, a short, and metal4 holds
+       the straps and shields.
+     - low
+     - None needed. Each unit drops to metal2 at its contact end and runs
+       under the guard to its track, with the same shape for every unit.
+     - DRC and LVS of nerca_cdac and nerca_hold; array_dnl 0.097 LSB at most
+       over 30 samples
+     - yes
+   * - D8
+     - The plan's trunk figure: 1 fF on a group moves its step by about 0.23
+       LSB of a 4.4 fF unit, not 1.5 LSB, which leaves about 0.5 fF of
+       non-proportional coupling a group beside unit mismatch.
+     - low
+     - The drawn arrays hold every group within 0.008 fF of its share of the
+       coupling to TOP.
+     - extraction of both arrays; array_dnl
      - yes

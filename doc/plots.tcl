@@ -104,11 +104,11 @@ set flow_log [lindex [glob -nocomplain [file join $runs spec flow * command.log]
 if {$flow_log eq ""} {
     error "no flow log under [file join $runs spec flow]"
 }
-set controller_pj [figure $flow_log controller_energy_pj]
+set column_pj [figure $flow_log column_energy_pj]
 set rest_pj [expr {$channel_pj - $follower_pj - $comparator_pj - $drivers_pj}]
 set data "# block energy_pj at tt\n"
 foreach {label value} [list follower $follower_pj comparator $comparator_pj drivers $drivers_pj \
-        "rest of the channel" $rest_pj references $reference_pj controller $controller_pj] {
+        "rest of the channel" $rest_pj references $reference_pj "column logic" $column_pj] {
     append data [format "\"%s\" %.3f\n" $label $value]
 }
 write_file [file join $work energy.dat] $data

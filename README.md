@@ -20,40 +20,45 @@ The controller is two modules. nerca_seq is shared by every column of a sensor. 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit b643510, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. The channel's configuration ended SIGNOFF PASS. The core's configuration ended SIGNOFF OPEN, because its three rows for the arrays and drivers (array_dnl, array_match, drivers_gap) wait for those cells to be drawn and stand in `signoff/pending`. "Extracted core" means the pixel, switches and comparator from their extracted layouts (capacitance only) with the line, arrays and drivers as schematics. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
+The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. "Extracted channel" means every product cell (pixel, switches, comparator, both arrays and the drivers) from its extracted layout (capacitance only), with only the column line as a schematic load. "Drawn cell alone" means the core's configuration, which judges each drawn cell apart. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
-| linearity_typical | at most 1.5 LSB | 0.77 LSB | tt, 1.8 V, 27 C | 0.73 LSB | extracted core |
-| linearity_corners | at most 2.5 LSB | 1.09 LSB (six points, 0.73 to 1.09) | ff_hot at -40 C | 1.41 LSB | extracted core |
-| monotonic_corners | no reversal | none | all six points | | extracted core |
-| swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.561 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted core |
-| follower_energy_ratio | at most 0.25 | 0.123 (5.74 pJ dynamic, 46.5 pJ static) | tt | 0.127 | extracted core |
-| ssf_bias | 0 to 5% above the least bias | 2.1% (least 3.56 uA, used 3.64 uA) | ss_cold | 2.9% | extracted core |
-| channel_energy | at most 30 pJ | 11.7 pJ (references 0.17 pJ, reported beside it) | tt | 18.3 pJ | extracted core |
-| pixel_offset | at most 3 mV, 1 sigma | 0.11 mV (0.02 to 0.11 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.89 mV | extracted core |
-| core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | extracted core alone, kit MIM loads |
-| motion_typical | no wrong result | 0 wrong of 4 motion conversions | tt | | extracted core |
-| motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted core |
-| model_dnl | at most 0.75 LSB | 0.039 LSB (0.035 ff_hot, 0.038 ss_cold) | tt | 0.71 LSB | model |
-| model_inl | at most 2 LSB | 0.87 LSB (0.68 tt, 0.59 ff_hot) | ss_cold | 1.13 LSB | model |
-| model_agreement | at most 1 LSB | 1 LSB at each of the six points (and at tt), on 2 or 3 of the 16 steps | all | 0 | model against extracted core |
-| readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted core |
+| linearity_typical | at most 1.5 LSB | 0.62 LSB | tt, 1.8 V, 27 C | 0.88 LSB | extracted channel |
+| linearity_corners | at most 2.5 LSB | 0.86 LSB (six points, 0.59 to 0.86) | tt at 85 C | 1.64 LSB | extracted channel |
+| monotonic_corners | no reversal | none | all six points | | extracted channel |
+| swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.561 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted channel |
+| follower_energy_ratio | at most 0.25 | 0.124 (7.04 pJ dynamic, 56.8 pJ static) | tt | 0.126 | extracted channel |
+| ssf_bias | 0 to 5% above the least bias | 2.1% (least 4.30 uA, used 4.39 uA) | ss_cold | 2.9% | extracted channel |
+| channel_energy | at most 30 pJ | 13.1 pJ (references 0.35 pJ, reported beside it) | tt | 16.9 pJ | extracted channel |
+| pixel_offset | at most 3 mV, 1 sigma | 0.13 mV (0.02, 0.04 and 0.13 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.87 mV | extracted channel |
+| core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | drawn core alone, kit MIM loads |
+| array_dnl | at most 0.25 LSB in every sample | 0.097 LSB (30 samples, 0.013 to 0.097) | tt | 0.15 LSB | drawn N array alone |
+| array_match | at most 0.5 LSB | 0.000 LSB at each corner | tt, ss_cold, ff_hot | 0.5 LSB | drawn P and N arrays alone |
+| drivers_gap | at least 0.5 ns | 1.24 ns (1.63 at tt, 2.35 at ss_cold) | ff_hot | 0.74 ns | drawn drivers alone, loaded by the drawn cells |
+| motion_typical | no wrong result | 0 wrong of 4 motion conversions | tt | | extracted channel |
+| motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted channel |
+| model_dnl | at most 0.75 LSB | 0.064 LSB (0.059 tt, 0.061 ss_cold) | ff_hot | 0.69 LSB | model on measured weights |
+| model_inl | at most 2 LSB | 0.93 LSB (0.72 tt, 0.66 ff_hot) | ss_cold | 1.07 LSB | model on measured weights |
+| model_agreement | at most 1 LSB | 1 LSB at four of the six points on 1 to 3 of the 16 steps, 0 at ss_cold at both temperatures and at tt | tt at -40 and 85 C, ff_hot at both | 0 | model against extracted channel |
+| readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted channel |
 | logic_bench | no failure | 0 failures in 43 conversions and 138 motion conversions | | | RTL and model in Icarus |
 | logic_reset | no unknown output | 0 unknown bits in three reset windows | | | RTL in Icarus |
 | flow_violations | none | 0 | | | routed controller, sky130hd |
 | flow_setup_slack | at least 0 | 1.773 ns (7.311 ns at the fast corner) | slow corner, 5% derate | 1.773 ns | routed controller |
 | flow_hold_slack | at least 0 | 0.102 ns (0.435 ns at the slow corner) | fast corner, 5% derate | 0.102 ns | routed controller |
 
+The array DNL over mismatch uses the kit's combined model set, whose MIM capacitor has a local mismatch of 0.47% um over the square root of its area (about 0.32% for a unit). The kit's older ngspice library carries a coefficient six times larger, under which an array's DNL is several times larger.
+
 The motion bench converts a mid-scale exposure, then makes four motion conversions with th = 4 at about 1 and 8 LSB above and below it, each followed by a full conversion of the same exposure. Its energies come from VDD and VDDPIX over each 8 us motion conversion, the larger of the two of each kind.
 
-| Motion bench | tt | ss_cold, -40 C | ff_hot, 85 C |
+| Motion bench, extracted channel | tt | ss_cold, -40 C | ff_hot, 85 C |
 |---|---|---|---|
 | wrong results | 0 | 0 | 0 |
-| differences from ref_code judged (full conversion less ref_code) | +1, -2, +8, -14 | +1, -2, +7, -13 | +2, -2, +9, -17 |
-| static_energy_pj, a pixel that did not change (design target 8.5 at tt) | 8.31 | 7.28 | 11.74 |
-| changed_energy_pj, a pixel that changed | 13.61 | 11.31 | 20.91 |
-| cpu_s | 72.7 | 74.6 | 69.6 |
+| differences from ref_code judged (full conversion less ref_code) | +1, -2, +8, -14 | +0, -1, +7, -13 | +2, -3, +10, -17 |
+| static_energy_pj, a pixel that did not change (design target 8.5 at tt) | 9.83 | 8.38 | 13.71 |
+| changed_energy_pj, a pixel that changed | 15.36 | 12.70 | 23.31 |
+| cpu_s | 74.0 | 73.0 | 67.5 |
 
 The flow bench reports the controller's energy from report_power on the routed netlist at tt_025C_1v80, with the activity of one conversion and of one static motion conversion from a gate-level simulation. The specification reports the controller apart from the channel's energy. A column's figures count nerca_col's own cells, its port buffers and a 256th of the sequencer's side, whose broadcast lines are each loaded with 255 more columns' 9 fF of pin and wire.
 
@@ -64,24 +69,25 @@ The flow bench reports the controller's energy from report_power on the routed n
 | a column's logic, a conversion (column_energy_pj) | 7.75 pJ | 5 pJ, missed |
 | a column's logic, a static motion conversion (column_motion_energy_pj) | 5.39 pJ | 2.5 pJ, missed |
 
-A column's logic in a sensor of 256 columns thus takes 7.75 pJ a conversion beside the analog channel's 11.7 pJ, where the single controller took 46.0 pJ before it was split. Both column targets are missed and stand in `signoff/pending` with the two designs tried.
+A column's logic in a sensor of 256 columns thus takes 7.75 pJ a conversion beside the analog channel's 13.1 pJ, where the single controller took 46.0 pJ before it was split. Both column targets and the static motion conversion's analog target are missed and stand in `signoff/pending`, the column's with the two designs tried.
 
-The core's own configuration passes DRC in both decks and LVS on all three cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB at each corner, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures).
+The core's own configuration passes DRC in both decks and LVS on all six drawn cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (1.93), one unit of the N array's MSB cut from its bottom-plate track in the layout script by model_dnl (0.95 to 1 LSB at the three corners, through the weights that the characterisation measures), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures).
 
 The channel bench prints the energy a conversion and the model's agreement at every point. The design target is 30 pJ at every point.
 
 | Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
 |---|---|---|---|---|---|---|---|
-| energy_pj | 11.7 | 10.9 | 12.9 | 9.9 | 11.0 | 12.3 | 17.7 |
-| fit_error_lsb | 0.77 | 0.76 | 0.78 | 0.73 | 1.00 | 1.09 | 0.93 |
-| model_error_lsb | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| model_steps_differing | 3 | 3 | 3 | 2 | 3 | 3 | 2 |
-| model_mean_difference_lsb | 0.19 | 0.06 | 0.19 | -0.13 | 0.19 | 0.19 | 0.13 |
-| memory_lsb | -0.26 | -0.26 | -0.26 | -0.20 | -0.20 | -0.32 | -0.34 |
+| energy_pj | 13.1 | 12.2 | 14.5 | 11.1 | 12.3 | 13.8 | 19.6 |
+| fit_error_lsb | 0.62 | 0.59 | 0.86 | 0.67 | 0.63 | 0.85 | 0.78 |
+| model_error_lsb | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
+| model_steps_differing | 0 | 1 | 1 | 0 | 0 | 1 | 3 |
+| model_mean_difference_lsb | 0.00 | -0.06 | 0.06 | 0.00 | 0.00 | 0.06 | 0.19 |
+| memory_lsb | -0.24 | -0.23 | -0.24 | -0.18 | -0.19 | -0.28 | -0.31 |
+| cpu_s of the ramp | 137 | 143 | 130 | 134 | 129 | 143 | 133 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 37.1 CPU-minutes and 10.6 minutes of wall time. In that run a channel point took 107 to 120 CPU-seconds for its ramp and 25 to 29 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 45.1 CPU-minutes and 11.6 minutes of wall time. In that run a channel point took 129 to 143 CPU-seconds for its ramp on the extracted cells (107 to 120 with the arrays and drivers as schematics, clean-clone run of b643510) and 33 to 40 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
 
-The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, and the leaf schematics have not changed since.
+The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, on schematics that still carried the arrays' and drivers' wire estimates, and were not repeated on the drawn cells.
 
 ## Motion mode
 
@@ -97,7 +103,7 @@ A motion conversion takes 16 cycles (8 us). Its first six cycles are the double 
 
 A trial whose level lies outside the codes is not made. Its comparator pulse is gated off and its decision is 0, so up stays 0 where ref_code + th + 1 exceeds 255 and down stays 0 where ref_code - th is below 1. At the first rising edge of the next conversion valid pulses, changed is up or down, up gives the sign (brighter), and code holds the new code where changed is 1. An unchanged motion conversion leaves code as it was. After a conversion-mode result, changed and up are 0.
 
-motion and th are taken at the first rising edge of a conversion, so the two modes can alternate from one conversion to the next without a warm-up, and a change in the middle of a conversion acts from the next one. ref_code must be stable from the end of cycle 6 to the end of cycle 8. The frame memory must write code back at every valid pulse of a conversion-mode result and at every valid pulse with changed high.
+motion and th are taken at the first rising edge of a conversion, so the two modes can alternate from one conversion to the next without a warm-up, and a change in the middle of a conversion acts from the next one. ref_code must be stable from the falling clock edge in cycle 6 to the end of cycle 8, because the up trial's code is taken at the end of cycle 6, and it may change only in the low half of a clock cycle (10 to 200 ns after a falling edge, as the flow's constraints assume). The frame memory must write code back at every valid pulse of a conversion-mode result and at every valid pulse with changed high.
 
 The photodiode integrates from one reset sample to the next signal sample, so its swing scales with the frame period. ref_code and the motion conversion must come from frames of equal period, or the difference includes the change of exposure time. The benches define each exposure as the integrated swing and size its photocurrent from its own window (4.5 us after a conversion, 5.5 us after a motion conversion).
 
@@ -105,16 +111,16 @@ The stored code and both trials pass through the same double-sampled transfer of
 
 ### Choosing th
 
-The photodiode's reset noise enters each conversion twice, because the signal and the reset samples follow different resets. A frame difference therefore carries four independent resets, 2 x 0.41 = 0.81 mV rms of kT/C on 25 fF at 27 C, beside the readout noise of two conversions (the noise bench's estimate, 0.24 mV a conversion at tt and 0.29 mV at ff_hot, gives 0.34 and 0.41 mV). That is about 0.88 mV rms at tt and 0.98 mV at ff_hot, 85 C, or 0.40 and 0.44 LSB at 2.2 mV of photodiode swing a code. The table gives the chance that an unchanged pixel reports a change, from two quantised conversions with that noise.
+The photodiode's reset noise enters each conversion twice, because the signal and the reset samples follow different resets. A conversion and the one a frame later share one reset with opposite signs, so their difference carries the reset noise of three resets as n1 - 2 n2 + n3, sqrt(6) x 0.41 = 1.0 mV rms of kT/C on 25 fF at 27 C. Beside it sits the readout noise of two conversions (the noise bench's estimate, 0.24 mV a conversion at tt and 0.29 mV at ff_hot, gives 0.34 and 0.41 mV). That is about 1.06 mV rms at tt and 1.17 mV at ff_hot, 85 C, or 0.48 and 0.52 LSB at 2.2 mV of photodiode swing a code. The table gives the chance that an unchanged pixel reports a change, from two quantised conversions with that noise.
 
 | th | False change a pixel a frame, tt | Same, ff_hot, 85 C | Least change always reported |
 |---|---|---|---|
-| 0 | 0.32 | 0.33 | 2 LSB |
-| 1 | 1.6e-3 | 2.5e-3 | 3 LSB |
-| 2 | 4e-8 | 2e-7 | 4 LSB |
-| 3 | 3e-15 | 7e-14 | 5 LSB |
+| 0 | 0.38 | 0.40 | 2 LSB |
+| 1 | 6.4e-3 | 1.1e-2 | 3 LSB |
+| 2 | 3e-6 | 1.3e-5 | 4 LSB |
+| 3 | 3e-11 | 6e-10 | 5 LSB |
 
-In a 256 x 256 sensor at 30 frames a second, a th of 2 gives about 0.1 false changes a second at tt and 0.4 at ff_hot, 85 C, and a th of 3 none that matter. Every step of th costs 1 LSB of sensitivity. The noise figures are .noise estimates (noise bench, extracted core) and the kT/C figure is computed, so leave one step of margin where the pixel's own capacitance or the temperature differs.
+In a 256 x 256 sensor at 30 frames a second, a th of 2 gives about 6 false changes a second at tt and 27 at ff_hot, 85 C, and a th of 3 none that matter. Every step of th costs 1 LSB of sensitivity. The noise figures are .noise estimates (noise bench, extracted channel) and the kT/C figure is computed, so leave one step of margin where the pixel's own capacitance or the temperature differs. With this noise a pixel 1 LSB beyond a threshold is judged wrong about 2% of the time in silicon, so the motion bench's band of 1 LSB holds for its noiseless transient, and about 1.5 LSB holds for a real sensor.
 
 ## The real-number model
 
@@ -141,7 +147,7 @@ The pictures are made by `make pictures` from the built layouts and are generate
 
 ![nerca_drivers](doc/nerca_drivers.png)
 
-In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch. The arrays bench of the core's configuration reads a DNL of 0.097 LSB at most over its 30 mismatch samples at tt (array_dnl, at most 0.25 LSB), and no difference between the two arrays' attenuations at any corner (array_match).
+In both extracted arrays each group's bottom-plate net couples 0.385 fF a unit to TOP, every group within 0.008 fF of its share, and TOP has 40.3 fF to VSS. From these capacitances the DNL at the major codes of the N array is 0.004 LSB or less before mismatch. The arrays bench of the core's configuration reads a DNL of 0.097 LSB at most over its 30 mismatch samples at tt (array_dnl, at most 0.25 LSB, the kit's combined model set), and no difference between the two arrays' attenuations at any corner (array_match). The extracted wiring is 1.03 pF in nerca_cdac and 0.91 pF in nerca_hold, most of it the bottom-plate tracks with their guards, and 0.11 pF in the drivers.
 
 ![nerca_cdac](doc/nerca_cdac.png) ![nerca_hold](doc/nerca_hold.png)
 
@@ -168,7 +174,7 @@ The controller adds these ports.
 | cmp_out | in | the channel's decision |
 | motion | in | 1 for a motion conversion, taken at the first rising edge of a conversion |
 | th[3:0] | in | motion threshold in LSB, taken with motion |
-| ref_code[7:0] | in | the frame memory's code for this pixel, stable from the end of cycle 6 to the end of cycle 8 |
+| ref_code[7:0] | in | the frame memory's code for this pixel, stable from the falling edge in cycle 6 to the end of cycle 8 |
 | col_rst, sel, pix_rst, samp_p, samp_n, bot_p, bot_n, dac[7:0], cmp_clk | out | the channel's control lines, cmp_clk gated where the pixel did not change |
 | code[7:0], valid | out | last code and its one-cycle pulse, at the first rising edge of the next conversion |
 | changed, up | out | motion result, with valid |

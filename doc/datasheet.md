@@ -12,7 +12,18 @@ NERCA reads one 3T pixel of an always-on, motion-triggered vision sensor and con
   frame memory (outside) <-- ref_code, code, changed, up ----'
 ```
 
-The pixel, the column reset and sampling switches and the comparator form the core, which is drawn (layout/) and simulated from its extracted netlists in every figure below. The column line, the two arrays and the gate drivers are schematics with estimated wire loads.
+Every product cell is drawn (layout/): the pixel, the column reset and sampling switches, the comparator, the two arrays and the gate drivers. Every figure below simulates them from their extracted netlists. Only the column line, which belongs to the sensor's pixel array, is a schematic load of about 1 pF.
+
+| Cell | Size | Area |
+|---|---|---|
+| nerca_pixel | 1.36 x 7.71 um | 10.5 um2 |
+| nerca_switches | 2.66 x 4.29 um | 11.4 um2 |
+| nerca_comp | 14.9 x 16.8 um | 250 um2 |
+| nerca_cdac | 66.4 x 119.1 um | 7,910 um2 |
+| nerca_hold | 66.4 x 118.5 um | 7,866 um2 |
+| nerca_drivers | 53.9 x 11.6 um | 625 um2 |
+
+Stacked in one column the channel's cells need a pitch of 66.4 um and about 270 um of height.
 
 ## Pins
 
@@ -36,7 +47,7 @@ The controller (rtl/nerca_ctrl.sv, which joins one nerca_seq and one nerca_col) 
 | rst_n | in | asynchronous reset, low active, released in the low half of a clock cycle (10 to 200 ns after a falling edge) |
 | motion | in | 1 for a motion conversion, taken at the first rising edge of a conversion (10 to 200 ns after the falling edge before it) |
 | th[3:0] | in | motion threshold in LSB, taken with motion |
-| ref_code[7:0] | in | the frame memory's code for this pixel, stable from the end of cycle 6 to the end of cycle 8 of a motion conversion |
+| ref_code[7:0] | in | the frame memory's code for this pixel, stable from the falling edge in cycle 6 to the end of cycle 8 of a motion conversion |
 | code[7:0] | out | last code, updated at the first rising edge of the next conversion |
 | valid | out | one-cycle pulse with each new result |
 | changed, up | out | motion result with valid: the pixel changed, and changed brighter |
@@ -69,7 +80,7 @@ A motion conversion takes 16 cycles (8 us) and begins with cycles 1 to 6 of a co
 
 up is the decision of cycle 7 and down the inverse of the decision of cycle 8. A trial whose level lies outside the codes is not made and its decision is 0, so up stays 0 where ref_code + th + 1 exceeds 255 and down stays 0 where ref_code - th is below 1. At the first rising edge of the next conversion valid pulses, changed is up or down, and code holds the new code where changed is 1. An unchanged motion conversion leaves code as it was, and a conversion-mode result leaves changed and up at 0. The frame memory must write code at every valid pulse of a conversion-mode result and at every valid pulse with changed high. motion and th are taken at the first rising edge, so the modes can alternate from one conversion to the next without a warm-up.
 
-The photodiode integrates from one reset sample to the next signal sample, so its swing scales with the frame period. ref_code and the motion conversion must come from frames of equal period. A change is reported where the code lies th + 2 or more from ref_code, and not at th - 1 or less. A code within 1 LSB of a threshold may go either way, because the reset noise of the photodiode enters each frame difference four times (about 0.8 mV rms) beside the readout noise of two conversions. The README's guide to choosing th gives the false-change rate for each th.
+The photodiode integrates from one reset sample to the next signal sample, so its swing scales with the frame period. ref_code and the motion conversion must come from frames of equal period. A change is reported where the code lies th + 2 or more from ref_code, and not at th - 1 or less. A code within 1 LSB of a threshold may go either way, because the reset noise of three resets enters each frame difference (about 1.0 mV rms) beside the readout noise of two conversions. The README's guide to choosing th gives the false-change rate for each th.
 
 ## Operating conditions
 
@@ -83,31 +94,34 @@ The photodiode integrates from one reset sample to the next signal sample, so it
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone run of `.ci/run` on commit b643510 (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
+Every figure comes from the clean-clone run of `.ci/run` on commit 4588faf (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 
 | Parameter | Min | Typ (tt, 27 C) | Max | Unit | Where the extreme lies | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 8 | | bit | | design |
 | Conversion rate | | 143 | | kS/s | | design, 14 cycles of 2 MHz |
-| Full-scale photodiode swing, fitted (swing_fit_v) | 0.556 | 0.559 | 0.565 | V | ff_hot -40 C, ss_cold 85 C | channel bench, extracted core |
-| Last unsaturated step (swing_v, specification at least 0.5 V at ss_cold, -40 C) | 0.508 | 0.531 | 0.546 | V | ff_hot 85 C, ss_cold 85 C | channel bench, extracted core |
-| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere) | 0.733 | 0.766 | 1.087 | LSB | ss_cold -40 C, ff_hot -40 C | channel bench, extracted core |
-| Code reversals on the ramp | 0 | 0 | 0 | | every point | channel bench, extracted core |
-| Dark code, dark conversion after a dark one | 8 | 8 | 10 | | tt and ff_hot at 85 C, where the photodiode's own leakage gives 3.8 and 4.4 mV of swing | channel bench, extracted core |
-| DNL over a fine ramp (at most 0.75) | 0.035 | 0.039 | 0.039 | LSB | ff_hot, tt | model bench, model at tt, ss_cold and ff_hot |
-| INL over a fine ramp (at most 2) | 0.593 | 0.679 | 0.873 | LSB | ff_hot, ss_cold | model bench, model at tt, ss_cold and ff_hot |
-| Model against transistors, 16-step ramp (at most 1) | 1 | 1 | 1 | LSB | every point, on 2 or 3 of the 16 steps | channel bench, model and extracted core |
-| Energy a conversion from VDD and VDDPIX (at most 30 at tt) | 9.91 | 11.68 | 17.69 | pJ | ss_cold -40 C, ff_hot 85 C | channel bench, extracted core |
-| Reference energy a conversion, reported apart | 0.116 | 0.166 | 0.230 | pJ | ff_hot 85 C, ss_cold -40 C | channel bench, extracted core |
-| Wrong motion results, th = 4, four motion conversions a corner | 0 | 0 | 0 | | tt, ss_cold and ff_hot | motion bench, extracted core |
-| Energy of a motion conversion whose pixel did not change, from VDD and VDDPIX | 7.28 | 8.31 | 11.74 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted core |
-| Energy of a motion conversion whose pixel changed | 11.31 | 13.61 | 20.91 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted core |
-| Follower energy against a static follower (at most 0.25) | | 0.123 | | | 5.74 against 46.5 pJ | follower bench, extracted core |
-| Least static-follower bias that settles, and the bias used | | 3.56, 3.64 | | uA | ss_cold | ssf_search bench, extracted core |
-| Pixel-path offset after double sampling, 1 sigma of 30 seeds (at most 3) | 0.022 | | 0.112 | mV | 0 V and 0.5 V of swing, tt | offset bench, extracted core, referred to the photodiode |
+| Full-scale photodiode swing, fitted (swing_fit_v) | 0.555 | 0.559 | 0.566 | V | ff_hot -40 C, ss_cold 85 C | channel bench, extracted channel |
+| Last unsaturated step (swing_v, specification at least 0.5 V at ss_cold, -40 C) | 0.507 | 0.531 | 0.546 | V | ff_hot 85 C, ss_cold 85 C | channel bench, extracted channel |
+| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere) | 0.586 | 0.616 | 0.859 | LSB | tt -40 C, tt 85 C | channel bench, extracted channel |
+| Code reversals on the ramp | 0 | 0 | 0 | | every point | channel bench, extracted channel |
+| Dark code, dark conversion after a dark one | 8 | 8 | 10 | | tt and ff_hot at 85 C, where the photodiode's own leakage gives 3.8 and 4.4 mV of swing | channel bench, extracted channel |
+| DNL over a fine ramp (at most 0.75) | 0.059 | 0.059 | 0.064 | LSB | tt, ff_hot | model bench, model on measured weights at tt, ss_cold and ff_hot |
+| INL over a fine ramp (at most 2) | 0.659 | 0.718 | 0.929 | LSB | ff_hot, ss_cold | model bench, model on measured weights at tt, ss_cold and ff_hot |
+| Model against transistors, 16-step ramp (at most 1) | 0 | 0 | 1 | LSB | 1 at tt and ff_hot at both temperatures, on 1 to 3 of the 16 steps | channel bench, model and extracted channel |
+| Energy a conversion from VDD and VDDPIX (at most 30 at tt) | 11.06 | 13.12 | 19.62 | pJ | ss_cold -40 C, ff_hot 85 C | channel bench, extracted channel |
+| Reference energy a conversion, reported apart | 0.291 | 0.354 | 0.430 | pJ | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
+| Wrong motion results, th = 4, four motion conversions a corner | 0 | 0 | 0 | | tt, ss_cold and ff_hot | motion bench, extracted channel |
+| Energy of a motion conversion whose pixel did not change, from VDD and VDDPIX (design target 8.5 at tt) | 8.38 | 9.83 | 13.71 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
+| Energy of a motion conversion whose pixel changed | 12.70 | 15.36 | 23.31 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
+| Follower energy against a static follower (at most 0.25) | | 0.124 | | | 7.04 against 56.8 pJ | follower bench, extracted channel |
+| Least static-follower bias that settles, and the bias used | | 4.30, 4.39 | | uA | ss_cold | ssf_search bench, extracted channel |
+| Pixel-path offset after double sampling, 1 sigma of 30 seeds (at most 3) | 0.023 | | 0.131 | mV | 0 V and 0.5 V of swing, tt | offset bench, extracted channel, referred to the photodiode |
 | Same on the drawn core alone with kit MIM loads | 0.028 | | 0.167 | mV | 0 V and 0.5 V of swing, tt | core_offset bench of the core's configuration, extracted |
-| Readout noise after the pixel, referred to the photodiode (stretch, at most 0.5) | 0.189 | 0.243 | 0.292 | mV rms | ss_cold, ff_hot | noise bench, .noise estimate on the extracted core |
-| Memory, dark after full scale less dark after dark | -0.344 | -0.261 | -0.199 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted core |
+| DNL of the drawn N array alone from its group steps, every one of 30 mismatch samples (at most 0.25) | 0.013 | | 0.097 | LSB | tt, the kit's combined model set | arrays bench of the core's configuration, extracted |
+| Difference of the drawn arrays' attenuations over 0.5 V (at most 0.5) | 0.000 | 0.000 | 0.000 | LSB | every corner | arrays bench of the core's configuration, extracted |
+| Least bottom-plate gap of the drawn drivers, loaded by the drawn cells (at least 0.5) | 1.24 | 1.63 | 2.35 | ns | ff_hot, ss_cold | drivers_gap bench of the core's configuration, extracted |
+| Readout noise after the pixel, referred to the photodiode (stretch, at most 0.5) | 0.189 | 0.243 | 0.292 | mV rms | ss_cold, ff_hot | noise bench, .noise estimate on the extracted channel |
+| Memory, dark after full scale less dark after dark | -0.309 | -0.235 | -0.180 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
 
 The controller's timing and test figures do not depend on the analog corners.
 
@@ -125,21 +139,25 @@ The controller's timing and test figures do not depend on the analog corners.
 
 ## Plots
 
-The transfer at the three corners, from the 16-step ramp of the channel bench on the extracted core:
+The transfer at the three corners, from the 16-step ramp of the channel bench on the extracted channel:
 
 ![transfer](transfer.png)
 
-DNL and INL of the real-number model over a fine ramp of at least 16 inputs a code, at each corner's own parameters:
+DNL and INL of the real-number model over a fine ramp of at least 16 inputs a code, at each corner's own parameters with the weights measured on the extracted arrays:
 
 ![model linearity](model_linearity.png)
 
-Energy a conversion by block at tt:
+Energy a conversion by block at tt, with a column's logic (its own cells and a 256th of the sequencer) from the flow bench:
 
 ![energy by block](energy.png)
 
-The drawn core (nerca_comp, nerca_switches, nerca_pixel):
+The drawn cells (nerca_comp, nerca_switches, nerca_pixel, nerca_cdac, nerca_hold, nerca_drivers):
 
 ![nerca_comp](nerca_comp.png) ![nerca_switches](nerca_switches.png) ![nerca_pixel](nerca_pixel.png)
+
+![nerca_cdac](nerca_cdac.png) ![nerca_hold](nerca_hold.png)
+
+![nerca_drivers](nerca_drivers.png)
 
 The plots are generated files. `make plots` draws them with gnuplot from data that doc/plots.tcl writes out of the last `signoff run signoff/nerca.toml` and two block benches at tt, and draws the layouts with `make pictures`.
 
@@ -156,16 +174,16 @@ model/nerca_model.sv models the analog channel for the controller's simulations 
 | cap_p_parasitic, cap_n_parasitic | F | 0 | top-plate parasitic to ground |
 | comparator_offset, comparator_center, comparator_slope | V, V, V/V | 0, 1.45, 0 | decision threshold on TOPP - TOPN, offset + slope (TOPP - center) |
 
-benches/lib/characterise.tcl writes these files for any corner from the channel's own netlist: it counts each group's units in the netlist and measures the unit capacitor, sets the top-plate parasitic from the N top plate's step when bit 6 is set (keeping the netlist's difference between the two top plates), fits the follower's polynomial to the P array's held level over ten exposures, choosing the lowest degree whose largest residual is under 0.1 mV, and places the comparator's threshold from rising sweeps of single decisions near a dark and near a full-scale column, driven through the arrays.
+benches/lib/characterise.tcl writes these files for any corner from the channel's own netlist, with the drawn cells extracted. It measures each N group's weight, the N dummy, the P array's 8-unit group and both top-plate parasitics by stepping VREFN (with the other top plate held at VCM), VREFP and each N group alone, measures the unit capacitor for the scale, fits the follower's polynomial to the P array's held level over ten exposures, choosing the lowest degree whose largest residual is under 0.1 mV, and places the comparator's threshold from rising sweeps of single decisions near a dark and near a full-scale column, driven through the arrays.
 
 ## Application notes
 
-Release rst_n in the low half of a clock cycle. Ignore the first code after reset. Drive the references through low impedance with on-chip decoupling, because the arrays switch them every search cycle. Change motion, th and ref_code in the low half of a clock cycle, and hold ref_code from the end of cycle 6 to the end of cycle 8 of a motion conversion.
+Release rst_n in the low half of a clock cycle. Ignore the first code after reset. Drive the references through low impedance with on-chip decoupling, because the arrays switch them every search cycle. Change motion, th and ref_code in the low half of a clock cycle, and hold ref_code from the falling edge in cycle 6 to the end of cycle 8 of a motion conversion, because the up trial's code is taken at the end of cycle 6.
 
-In a sensor one nerca_seq drives every column's nerca_col. The sequencer gates the clock for all columns and sends each search bit its own clock, so a column's logic takes 7.75 pJ a conversion and 5.39 pJ a motion conversion whose pixel did not change (gate level, with a 256th of the sequencer). Both figures are above their design targets of 5 and 2.5 pJ. A static motion conversion takes 8.3 pJ of analog energy at tt against 11.7 pJ for a conversion, so a scene that does not move costs about 30% less in the channel and its logic together.
+In a sensor one nerca_seq drives every column's nerca_col. The sequencer gates the clock for all columns and sends each search bit its own clock, so a column's logic takes 7.75 pJ a conversion and 5.39 pJ a motion conversion whose pixel did not change (gate level, with a 256th of the sequencer). Both figures are above their design targets of 5 and 2.5 pJ. A static motion conversion takes 9.8 pJ of analog energy at tt against 13.1 pJ for a conversion, so a scene that does not move costs about 27% less in the channel and its logic together. The static figure is above its design target of 8.5 pJ, mostly from the drawn arrays' bottom-plate wiring, which the follower charges in each sample.
 
-Choose th from the noise of a frame difference, about 0.4 LSB rms at tt (README, "Choosing th"). A th of 2 or more keeps false changes rare, and every step of th costs 1 LSB of sensitivity.
+Choose th from the noise of a frame difference, about 0.5 LSB rms at tt (README, "Choosing th"). A th of 2 or more keeps false changes rare, and every step of th costs 1 LSB of sensitivity.
 
 ## How the figures were made
 
-The figures come from one clean-clone run of `.ci/run` on commit b643510, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF OPEN, with only the three rows of the arrays and drivers, which are not drawn yet, open) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 37.1 CPU-minutes and 10.6 minutes of wall time on 8 cores. The four planted faults of the channel were caught: the column reset wired to the pixel reset line by follower_energy_ratio (2.35), the N array's MSB drawn with 127 units by model_dnl (1 LSB, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on that run's sign-off folder, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
+The figures come from one clean-clone run of `.ci/run` on commit 4588faf, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF PASS) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 45.1 CPU-minutes and 11.6 minutes of wall time on 8 cores. The four planted faults of the channel were caught: the column reset wired to the pixel reset line by follower_energy_ratio (1.93), one unit of the N array's MSB cut from its bottom-plate track in the layout script by model_dnl (0.95 to 1 LSB, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on that run's sign-off folder, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
