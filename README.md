@@ -191,7 +191,7 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 - Every PMOS of the arrays and drivers is 0.2 um long or longer. At 0.15 um the kit's PMOS leaks about 50 nA/um at ff_hot and 85 C, which put the channel at 45 pJ a conversion there.
 - One inverter drives each sampler. BOT_G and BOT_LATE_G are the AND and the OR of bot and a copy delayed by three long-channel stages, so the bottom plates leave the column about 3 ns after the sampler opens. SEL_G is delayed on both edges by one inverter with long channels, so it rises at least 1 ns after the column reset lets go and falls at least 1 ns after the sampler opens. A select that fell with the sampler moved the column by 1.5 mV at the sampling instant and gave 1 mV of offset.
 - The comparator's input pair is nfet_01v8_lvt, 6/1 um in four units for a common-centroid layout, with a 27 fF MIM capacitor on each latch node to lengthen the integration for noise, and a NOR SR latch behind inverters so that both latch nodes see the same load.
-- The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted core.
+- The channel and offset benches integrate by Gear, because the trapezoidal rule rings on the floating top plates of the extracted cells.
 - The channel bench, the offset benches and the model's block runs use a solver tolerance of 1e-4. At the default 1e-3 the comparator's decisions within 2.5 mV of its threshold came out either way at ff_hot, -40 C, and the top plates read up to 1.5 mV off.
 - The frame memory's input is named ref_code, because `ref` is a keyword of SystemVerilog.
 - nerca_seq takes th with motion at the first edge of a conversion and broadcasts it, so a column keeps no copy of it. It also broadcasts load (cycle 6), up_trial (cycle 7) and down_trial (cycle 8).
@@ -226,7 +226,7 @@ Run the tests (unit tests, the controller's testbench, the d_cosim smoke test an
 
     make test
 
-`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws the core into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds. After `make test`, `make plots` draws the datasheet's plots from that sign-off.
+`make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws every drawn cell into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds. After `make test`, `make plots` draws the datasheet's plots from that sign-off.
 
 ## Files
 
