@@ -185,7 +185,7 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Crashes on port queries.** get_ports -of_objects a net with -filter crashed this OpenROAD (signal 11 in dbNetwork::direction), and get_nets -of_objects a port is refused. The power script compares port names with all_inputs instead.
 
-**Column energy above its targets.** With the dac register clocked through its own gate at 9 edges and four clock gates that saw every clock edge, a column took 11.3 pJ a conversion and 7.5 pJ a static motion conversion. Each search bit now has a clock of its own from the sequencer, which pulses only at the load edge, at the edge that sets the bit and at the edge that resolves it, so the 8 bits take 23 clock edges a conversion instead of 72. The motion trial register, the flags and the result take shared clocks of their own in the same way, and the column has no clk pin. dac is taken from the search register, or from the trial register in motion mode until a change is found, through one select. A column now takes 7.75 pJ a conversion and 5.39 pJ a static motion conversion at tt_025C_1v80 (`signoff sim` of the flow bench, routed netlist), against design targets of 5 and 2.5 pJ. The outputs of nerca_ctrl are unchanged: the previous RTL and this one, run side by side in Icarus over 30,000 random conversions of both modes with resets, differed in no cycle. The table splits a conversion.
+**Column energy above its targets.** With the dac register clocked through its own gate at 9 edges and four clock gates that saw every clock edge, a column took 11.3 pJ a conversion and 7.5 pJ a static motion conversion. Each search bit now has a clock of its own from the sequencer, which pulses only at the load edge, at the edge that sets the bit and at the edge that resolves it, so the 8 bits take 23 clock edges a conversion instead of 72. The motion trial register, the flags and the result take shared clocks of their own in the same way, and the column has no clk pin. dac is taken from the search register, or from the trial register in motion mode until a change is found, through one select. A column now takes 7.75 pJ a conversion and 5.39 pJ a static motion conversion at tt_025C_1v80 (`signoff sim` of the flow bench, routed netlist), against design targets of 5 and 2.5 pJ. The outputs of nerca_ctrl are unchanged: the previous RTL and this one, run side by side in Icarus over ten runs of 6,001 random conversions each, about half of them motion conversions, with resets, differed in no cycle. The table splits a conversion.
 
 | Part | Energy a conversion |
 |---|---|
