@@ -210,8 +210,10 @@ run that covers each finding and say whether it exists in the project yet.
        8-code pedestal. The model is to read a_P and a_N apart.
      - the model's characterisation of each top plate from the extracted
        netlist and row model_agreement
-     - yes; each top plate keeps its own netlist capacitors (21.37 and
-       20.51 fF) on top of the parasitic from the N array's step
+     - yes; with the arrays drawn, the characterisation measures each top
+       plate's parasitic apart by a VREFN step with the other plate held
+       (59.77 fF on TOPP and 59.08 fF on TOPN at tt, clean-clone run of
+       4588faf), and array_match reads 0.000 LSB on the arrays alone
    * - C2
      - ss_cold, dark reset sample: COL switches drawn at 0.15 um would have
        0.05 to 0.12 V of overdrive.

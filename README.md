@@ -185,7 +185,7 @@ The channel keeps the plan's levels and conversion sequence. These choices diffe
 
 - VDDPIX and COL are ports of nerca_channel. VDDPIX lets the follower bench measure the follower's own energy, and COL takes the static follower's bench sink and probes.
 - The signal is held on nerca_hold, an array with the units and bottom-plate switch sizes of nerca_cdac but no search decode. Its reference switches take one gate made from BOT_LATE_G. This and the shorter drivers cut the channel from 447 to 249 MOSFETs and a channel point at tt from 263 to 130 CPU-seconds (schematic, trapezoidal rule).
-- The top-plate attenuation is 0.976 at tt, not 0.87, because the kit's MIM model carries no plate parasitic and the top plate sees only a 15 fF wire estimate, the sampler and the comparator. Both arrays carry the same estimate.
+- The top-plate attenuation is about 0.95 at tt, not 0.87, because the kit's MIM model carries no plate parasitic. Each top plate sees its strap and the channels' shields, the sampler and the comparator, which the characterisation measures as 59.8 fF on TOPP and 59.1 fF on TOPN against about 1.12 pF of array (channel bench at tt on the extracted channel, clean-clone run of 4588faf). The 0.7 fF between them is mostly the comparator's input wiring.
 - The COL switches of both arrays are 0.35 um long. The low-threshold NMOS has its highest threshold at minimum length, and at 0.15 um the switch had less than the 0.15 V of overdrive that the level table asks for at ss_cold.
 - Each capacitor's decode in nerca_cdac is an inverter and a cross-coupled NOR3 pair, so its VREFP and VREFN switches never conduct together. The code lines reach the decode without buffers, since each drives a few fF.
 - Every PMOS of the arrays and drivers is 0.2 um long or longer. At 0.15 um the kit's PMOS leaks about 50 nA/um at ff_hot and 85 C, which put the channel at 45 pJ a conversion there.
