@@ -336,6 +336,13 @@ of the arrays and drivers.
      - .ci/run prints its CPU and wall time; the motion bench prints cpu_s at
        each corner
      - yes
+   * - G5
+     - The ramp's light is off in both samples, and its last unsaturated
+       step reads code 242, so linearity and model figures omit steady light.
+     - low
+     - Conditions stated in both documents.
+     - channel bench, tt
+     - yes
    * - M1
      - tt, motion bench with a constant photocurrent: the photodiode
        integrates 5 us after a conversion and 6 us after a motion conversion,

@@ -24,8 +24,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, 
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
-| linearity_typical | at most 1.5 LSB | 0.62 LSB | tt, 1.8 V, 27 C | 0.88 LSB | extracted channel |
-| linearity_corners | at most 2.5 LSB | 0.86 LSB (six points, 0.59 to 0.86) | tt at 85 C | 1.64 LSB | extracted channel |
+| linearity_typical | at most 1.5 LSB | 0.62 LSB on the channel bench's ramp, whose light is off through both samples and the pixel reset and whose last step below full scale is 0.53 V (code 242), so steady light and codes 243 to 254 are not covered | tt, 1.8 V, 27 C | 0.88 LSB, under the ramp's conditions only | extracted channel |
+| linearity_corners | at most 2.5 LSB | 0.86 LSB (six points, 0.59 to 0.86) on the same ramp, not covering steady light or the codes above its last step | tt at 85 C | 1.64 LSB, under the ramp's conditions only | extracted channel |
 | monotonic_corners | no reversal | none | all six points | | extracted channel |
 | swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.561 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted channel |
 | follower_energy_ratio | at most 0.25 | 0.124 (7.04 pJ dynamic, 56.8 pJ static) | tt | 0.126 | extracted channel |
@@ -38,8 +38,8 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, 
 | drivers_gap | at least 0.5 ns | 1.24 ns (1.63 at tt, 2.35 at ss_cold) for a bottom plate leaving and its reference switch closing, with unskewed lines (the row's other gaps and its skewed lines are pending) | ff_hot | 0.74 ns | drawn drivers alone, loaded by the drawn cells |
 | motion_typical | no wrong result | 0 wrong of 4 motion conversions | tt | | extracted channel |
 | motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted channel |
-| model_dnl | at most 0.75 LSB | 0.064 LSB (0.059 tt, 0.061 ss_cold) | ff_hot | 0.69 LSB | model on measured weights |
-| model_inl | at most 2 LSB | 0.93 LSB (0.72 tt, 0.66 ff_hot) | ss_cold | 1.07 LSB | model on measured weights |
+| model_dnl | at most 0.75 LSB | 0.064 LSB (0.059 tt, 0.061 ss_cold) | ff_hot | 0.69 LSB | model on measured weights, its follower characterised with the light off through the sampling window |
+| model_inl | at most 2 LSB | 0.93 LSB (0.72 tt, 0.66 ff_hot) | ss_cold | 1.07 LSB | model on measured weights, its follower characterised with the light off through the sampling window |
 | model_agreement | at most 1 LSB | 1 LSB at four of the six points on 1 to 3 of the 16 steps, 0 at ss_cold at both temperatures and at tt | tt at -40 and 85 C, ff_hot at both | 0 | model against extracted channel |
 | readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted channel |
 | logic_bench | no failure | 0 failures in 43 conversions and 138 motion conversions | | | RTL and model in Icarus |
@@ -78,14 +78,14 @@ The channel bench prints the energy a conversion and the model's agreement at ev
 | Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
 |---|---|---|---|---|---|---|---|
 | energy_pj | 13.1 | 12.2 | 14.5 | 11.1 | 12.3 | 13.8 | 19.6 |
-| fit_error_lsb | 0.62 | 0.59 | 0.86 | 0.67 | 0.63 | 0.85 | 0.78 |
+| fit_error_lsb (light stopped through both samples and the pixel reset, codes up to the last step below full scale) | 0.62 | 0.59 | 0.86 | 0.67 | 0.63 | 0.85 | 0.78 |
 | model_error_lsb | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
 | model_steps_differing | 0 | 1 | 1 | 0 | 0 | 1 | 3 |
 | model_mean_difference_lsb | 0.00 | -0.06 | 0.06 | 0.00 | 0.00 | 0.06 | 0.19 |
 | memory_lsb | -0.24 | -0.23 | -0.24 | -0.18 | -0.19 | -0.28 | -0.31 |
 | cpu_s of the ramp | 137 | 143 | 130 | 134 | 129 | 143 | 133 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial. model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 45.1 CPU-minutes and 11.6 minutes of wall time. In that run a channel point took 129 to 143 CPU-seconds for its ramp on the extracted cells (107 to 120 with the arrays and drivers as schematics, clean-clone run of b643510) and 33 to 40 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial, less the gain times the difference of their photodiode swings. It therefore leaves out the photodiode's own lag. The dark conversion after full scale read a photodiode swing of -2.2 mV and gave code 7, where the dark one after a dark conversion read 0.2 mV and gave code 8 (conversions 1 and 2 of the channel bench at tt, `signoff sim signoff/nerca.toml channel --corner tt` on commit fc0c8b7, extracted channel). model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 45.1 CPU-minutes and 11.6 minutes of wall time. In that run a channel point took 129 to 143 CPU-seconds for its ramp on the extracted cells (107 to 120 with the arrays and drivers as schematics, clean-clone run of b643510) and 33 to 40 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, on schematics that still carried the arrays' and drivers' wire estimates, and were not repeated on the drawn cells.
 

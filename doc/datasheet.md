@@ -102,11 +102,11 @@ Every figure comes from the clean-clone run of `.ci/run` on commit 4588faf (see 
 | Conversion rate | | 143 | | kS/s | | design, 14 cycles of 2 MHz |
 | Full-scale photodiode swing, fitted (swing_fit_v) | 0.555 | 0.559 | 0.566 | V | ff_hot -40 C, ss_cold 85 C | channel bench, extracted channel |
 | Last unsaturated step (swing_v, specification at least 0.5 V at ss_cold, -40 C) | 0.507 | 0.531 | 0.546 | V | ff_hot 85 C, ss_cold 85 C | channel bench, extracted channel |
-| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere) | 0.586 | 0.616 | 0.859 | LSB | tt -40 C, tt 85 C | channel bench, extracted channel |
+| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere). The ramp's light is off through both samples and the pixel reset, and its last step below full scale lies near 0.53 V (code 242 at tt), so steady light and the codes above 242 are not covered | 0.586 | 0.616 | 0.859 | LSB | tt -40 C, tt 85 C | channel bench, extracted channel |
 | Code reversals on the ramp | 0 | 0 | 0 | | every point | channel bench, extracted channel |
 | Dark code, dark conversion after a dark one | 8 | 8 | 10 | | tt and ff_hot at 85 C, where the photodiode's own leakage gives 3.8 and 4.4 mV of swing | channel bench, extracted channel |
-| DNL over a fine ramp (at most 0.75) | 0.059 | 0.059 | 0.064 | LSB | tt, ff_hot | model bench, model on measured weights at tt, ss_cold and ff_hot |
-| INL over a fine ramp (at most 2) | 0.659 | 0.718 | 0.929 | LSB | ff_hot, ss_cold | model bench, model on measured weights at tt, ss_cold and ff_hot |
+| DNL over a fine ramp (at most 0.75), with the follower's transfer characterised with the light off through the sampling window | 0.059 | 0.059 | 0.064 | LSB | tt, ff_hot | model bench, model on measured weights at tt, ss_cold and ff_hot |
+| INL over a fine ramp (at most 2), with the follower characterised the same way | 0.659 | 0.718 | 0.929 | LSB | ff_hot, ss_cold | model bench, model on measured weights at tt, ss_cold and ff_hot |
 | Model against transistors, 16-step ramp (at most 1) | 0 | 0 | 1 | LSB | 1 at tt and ff_hot at both temperatures, on 1 to 3 of the 16 steps | channel bench, model and extracted channel |
 | Energy a conversion from VDD and VDDPIX (at most 30 at tt) | 11.06 | 13.12 | 19.62 | pJ | ss_cold -40 C, ff_hot 85 C | channel bench, extracted channel |
 | Reference energy a conversion, reported apart | 0.291 | 0.354 | 0.430 | pJ | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
@@ -121,7 +121,7 @@ Every figure comes from the clean-clone run of `.ci/run` on commit 4588faf (see 
 | Difference of the drawn arrays' attenuations over 0.5 V (at most 0.5) | 0.000 | 0.000 | 0.000 | LSB | every corner | arrays bench of the core's configuration, extracted |
 | Least bottom-plate gap of the drawn drivers, loaded by the drawn cells (at least 0.5) | 1.24 | 1.63 | 2.35 | ns | ff_hot, ss_cold | drivers_gap bench of the core's configuration, extracted |
 | Readout noise after the pixel, referred to the photodiode (stretch, at most 0.5) | 0.189 | 0.243 | 0.292 | mV rms | ss_cold, ff_hot | noise bench, .noise estimate on the extracted channel |
-| Memory, dark after full scale less dark after dark | -0.309 | -0.235 | -0.180 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
+| Memory, dark after full scale less dark after dark, without the photodiode's own swing difference. At tt the two dark conversions gave codes 7 and 8, with swings of -2.2 and 0.2 mV (channel bench, `signoff sim` on commit fc0c8b7) | -0.309 | -0.235 | -0.180 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
 
 The controller's timing and test figures do not depend on the analog corners.
 
