@@ -35,7 +35,7 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, 
 | core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | drawn core alone, kit MIM loads |
 | array_dnl | at most 0.25 LSB in every sample | 0.097 LSB (30 samples, 0.013 to 0.097) | tt | 0.15 LSB | drawn N array alone |
 | array_match | at most 0.5 LSB | 0.000 LSB at each corner | tt, ss_cold, ff_hot | 0.5 LSB | drawn P and N arrays alone |
-| drivers_gap | at least 0.5 ns | 1.24 ns (1.63 at tt, 2.35 at ss_cold) for a bottom plate leaving and its reference switch closing, with unskewed lines (the row's other gaps and its skewed lines are pending) | ff_hot | 0.74 ns | drawn drivers alone, loaded by the drawn cells |
+| drivers_gap | at least 0.5 ns | 1.24 ns (1.63 at tt, 2.35 at ss_cold) between the bottom plates and their reference switches, with unskewed lines (the row's other gaps and its skewed lines are pending) | ff_hot | 0.74 ns | drawn drivers alone, loaded by the drawn cells |
 | motion_typical | no wrong result | 0 wrong of 4 motion conversions | tt | | extracted channel |
 | motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted channel |
 | model_dnl | at most 0.75 LSB | 0.064 LSB (0.059 tt, 0.061 ss_cold) | ff_hot | 0.69 LSB | model on measured weights, its follower characterised with the light off through the sampling window |
