@@ -66,6 +66,8 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Memory read as a whole code.** The first R3 figure was the difference of two dark codes, and it read -1. The 8-code pedestal puts a dark input on the decision level of bit 3, so 0.4 mV of difference in the sampled swings flipped one code, and a code difference cannot resolve 0.5 LSB. The bench now compares the two dark conversions' top plates with the MSB on trial, scales them by the 64-unit step to the next trial and removes what the swings explain. It reads -0.10 LSB at tt.
 
+**Channel points at the bench's 20-minute limit on a slower machine.** On an 8-core machine where a channel point's ramp took 773 to 976 CPU-seconds and its block runs 189 to 239 (against 129 to 143 and 33 to 40 on the machine of the run of 4588faf), two clean-clone runs of .ci/run on the same benches ended differently. The run of 7106911 passed in 2952 s, but the run of fc0c8b7 failed because the channel bench had not finished after its 20 minutes at tt and at tt and ff_hot at -40 C. Each point runs the whole ramp and then its own block runs, so its time is their sum. No fix is made yet. The bench's time-out is left as it is, and the channel point's cost is open in `signoff/pending` (channel_point_time).
+
 ## Offset benches
 
 **Offset carrying the MSB's capacitor mismatch.** The first pixel-path offset was TOPP - TOPN at the comparator input with the MSB on trial, so it held the MSB group's mismatch and was not referred to the pixel. The offset bench now drives the channel's control lines for one conversion with the N array on code 8, so both arrays put their 8-unit capacitor on VREFP. It reads the top plates 250 ns after the reset sample, where the first decision falls, and refers their difference to the photodiode with the gain from a second run of the same mismatch draw 50 mV away.
