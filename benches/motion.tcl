@@ -71,6 +71,9 @@ puts $channel ".option method=gear reltol=1e-4"
 puts $channel ".save v(pd) v(samp_p) v(samp_n) v(code) v(valid) v(changed) v(up) v(ref) v(vdd) v(vddpix) i(vvdd) i(vvddpix)"
 puts $channel ".control"
 puts $channel "set num_threads=1"
+# The controller's XSPICE devices make ngspice cut trtol from its default of 7 to 1;
+# at 7 the channel bench's ramp needs 37% fewer solver iterations (doc/design_notes.md)
+puts $channel "set xtrtol=7"
 puts $channel "tran 5n $stop_time 0 50n"
 for {set k 1} {$k <= $measured} {incr k} {
     puts $channel "meas tran vs_$k find v(pd) when v(samp_p)=$half fall=[expr {$k + 1}]"

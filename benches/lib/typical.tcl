@@ -23,6 +23,22 @@ proc typical::run {root bench} {
     return [list $text [lindex $logs 0]]
 }
 
+# Pick a bench's conversion lines and figures out of its log: the lines, and whether
+# the log holds count conversion lines and each figure exactly once
+proc typical::judge {text conversion_pattern count figure_names} {
+    set conversions [regexp -all -line -inline -- $conversion_pattern $text]
+    set complete [expr {[llength $conversions] == $count}]
+    set figures {}
+    foreach name $figure_names {
+        set found [regexp -all -line -inline -- "^$name = \\S+\$" $text]
+        if {[llength $found] != 1} {
+            set complete 0
+        }
+        lappend figures {*}$found
+    }
+    return [list [concat $conversions $figures] $complete]
+}
+
 # Print a bench's conversion lines and figures, and fail unless it printed them all
 proc typical::report {root bench label conversion_pattern count figure_names done} {
     if {[catch {run $root $bench} result]} {
@@ -30,16 +46,13 @@ proc typical::report {root bench label conversion_pattern count figure_names don
         exit 1
     }
     lassign $result text log
-
-    set conversions [regexp -all -line -inline -- $conversion_pattern $text]
-    set pattern "^(?:[join $figure_names |]) = \\S+\$"
-    set figures [regexp -all -line -inline -- $pattern $text]
-    foreach line [concat $conversions $figures] {
+    lassign [judge $text $conversion_pattern $count $figure_names] lines complete
+    foreach line $lines {
         puts $line
     }
 
     # Judge the run itself, not the rows that need other benches
-    if {[llength $conversions] != $count || [llength $figures] != [llength $figure_names]} {
+    if {!$complete} {
         puts "$label: the bench did not complete, see $log"
         exit 1
     }

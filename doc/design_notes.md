@@ -66,7 +66,7 @@ The comparator still idles at 112 nA there, mostly in three pfet_01v8 0.84/0.15 
 
 **Memory read as a whole code.** The first R3 figure was the difference of two dark codes, and it read -1. The 8-code pedestal puts a dark input on the decision level of bit 3, so 0.4 mV of difference in the sampled swings flipped one code, and a code difference cannot resolve 0.5 LSB. The bench now compares the two dark conversions' top plates with the MSB on trial, scales them by the 64-unit step to the next trial and removes what the swings explain. It reads -0.10 LSB at tt.
 
-**Channel points at the bench's 20-minute limit on a slower machine.** On an 8-core machine where a channel point's ramp took 773 to 976 CPU-seconds and its block runs 189 to 239 (against 129 to 143 and 33 to 40 on the machine of the run of 4588faf), two clean-clone runs of .ci/run on the same benches ended differently. The run of 7106911 passed in 2952 s, but the run of fc0c8b7 failed because the channel bench had not finished after its 20 minutes at tt and at tt and ff_hot at -40 C. Each point runs the whole ramp and then its own block runs, so its time is their sum. No fix is made yet. The bench's time-out is left as it is, and the channel point's cost is open in `signoff/pending` (channel_point_time).
+**Channel points at the bench's 20-minute limit on a slower machine.** On an 8-core machine where a channel point's ramp took 773 to 976 CPU-seconds and its block runs 189 to 239 (against 129 to 143 and 33 to 40 on the machine of the run of 4588faf), a clean-clone run of .ci/run of fc0c8b7 failed because the channel bench had not finished after its 20 minutes at tt and at tt and ff_hot at -40 C, and the project's CI of 60ee182 failed its spec check after 2453 s. Each point runs the whole ramp and then its own block runs. ngspice printed "Reducing trtol to 1 for xspice 'A' devices": the controller's d_cosim devices cut the truncation tolerance from its default of 7 to 1. The channel and motion decks now set xtrtol=7. On the first 30 us of the ramp at tt the solver then made 44714 iterations over 12231 time points, against 70677 over 21570 (copies of the deck of the clean-clone run of 60ee182, `rusage all`). `.options klu` ran 8% faster than the default solver at trtol 1 and 39% slower at trtol 7, in runs made beside other runs, and `bypass=1`, itl4=25 and maxord=3 left the iterations within 1%, so none of them is used. The whole ramp at all seven points, rerun from the same decks with xtrtol=7, moved the photodiode swings by at most 0.20 mV (0.09 LSB) and 4 of the 119 codes of its 17 conversions by one: 48 to 49 at ss_cold, -40 C, 104 to 105 at ss_cold, 85 C, 121 to 122 at tt, -40 C and 239 to 240 at tt, 85 C. Two of them were rerun to that conversion at reltol 3e-5: the code at tt, -40 C was 121 at trtol 1 and 122 at trtol 7, and the one at ss_cold, 85 C was 104 and 105, so those two decisions lie within trtol 7's truncation error; the other two were not rerun. fit_error_lsb moved by -0.07 to +0.30 LSB, to at most 0.89 LSB (tt, -40 C). The README's make ramp and make motion, which CI also ran, repeated the sign-off's channel and motion points at tt (about 1120 CPU-seconds in the clean-clone run of 60ee182), and CI no longer runs them; tests/typical.test judges their logs. The bench's time-out is left at 20 minutes.
 
 ## Offset benches
 
