@@ -20,17 +20,17 @@ The controller is two modules. nerca_seq is shared by every column of a sensor. 
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, which ran `signoff run signoff/nerca_core.toml` and `signoff run signoff/nerca.toml`. Both ended SIGNOFF PASS. The lock has since gained rows row_setup_slack, row_hold_slack and column_match, which no bench prints yet, so both configurations now end SIGNOFF OPEN with them in `signoff/pending`. "Extracted channel" means every product cell (pixel, switches, comparator, both arrays and the drivers) from its extracted layout (capacitance only), with only the column line as a schematic load. "Drawn cell alone" means the core's configuration, which judges each drawn cell apart. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
+The channel's rows come from `signoff run signoff/nerca.toml` on commit 3340218, run in the working tree on an 8-core machine. It ended SIGNOFF OPEN, and only row_setup_slack and row_hold_slack failed, which no bench prints yet and which stand in `signoff/pending`. The drawn cells' rows (core_offset, array_dnl, array_match and drivers_gap) come from the clean-clone run of `.ci/run` on commit 4588faf, where `signoff run signoff/nerca_core.toml` ended SIGNOFF PASS; the lock has since gained column_match, which is pending too. Every other figure of the channel's rows was the same in both runs. "Extracted channel" means every product cell (pixel, switches, comparator, both arrays and the drivers) from its extracted layout (capacitance only), with only the column line as a schematic load. "Drawn cell alone" means the core's configuration, which judges each drawn cell apart. "Model" means the real-number model with the parameters that the same point's block runs gave it. The datasheet, doc/datasheet.md, gives the electrical characteristics at every corner with their plots.
 
 | Row | Limit | Worst | Point of the worst | Margin | Source |
 |---|---|---|---|---|---|
-| linearity_typical | at most 1.5 LSB | 0.62 LSB on the channel bench's ramp, whose light is off through both samples and the pixel reset and whose last step below full scale is 0.53 V (code 242), so steady light and codes 243 to 254 are not covered | tt, 1.8 V, 27 C | 0.88 LSB, under the ramp's conditions only | extracted channel |
-| linearity_corners | at most 2.5 LSB | 0.86 LSB (six points, 0.59 to 0.86) on the same ramp, not covering steady light or the codes above its last step | tt at 85 C | 1.64 LSB, under the ramp's conditions only | extracted channel |
+| linearity_typical | at most 1.5 LSB | 0.63 LSB on the channel bench's ramp, whose light is off through both samples and the pixel reset and whose last step below full scale is 0.53 V (code 242), so steady light and codes 243 to 254 are not covered | tt, 1.8 V, 27 C | 0.87 LSB, under the ramp's conditions only | extracted channel |
+| linearity_corners | at most 2.5 LSB | 0.89 LSB (six points, 0.67 to 0.89) on the same ramp, not covering steady light or the codes above its last step | tt at -40 C | 1.61 LSB, under the ramp's conditions only | extracted channel |
 | monotonic_corners | no reversal | none | all six points | | extracted channel |
 | swing_slow | at least 0.5 V | 0.524 V (fitted full scale at 0.561 V) | ss_cold, 1.62 V, -40 C | 24 mV | extracted channel |
 | follower_energy_ratio | at most 0.25 | 0.124 (7.04 pJ dynamic, 56.8 pJ static) | tt | 0.126 | extracted channel |
 | ssf_bias | 0 to 5% above the least bias | 2.1% (least 4.30 uA, used 4.39 uA) | ss_cold | 2.9% | extracted channel |
-| channel_energy | at most 30 pJ | 13.1 pJ (references 0.35 pJ, reported beside it) | tt | 16.9 pJ | extracted channel |
+| channel_energy | at most 30 pJ | 13.0 pJ (references 0.37 pJ, reported beside it) | tt | 17.0 pJ | extracted channel |
 | pixel_offset | at most 3 mV, 1 sigma | 0.13 mV (0.02, 0.04 and 0.13 mV at 0, 0.25 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.87 mV | extracted channel |
 | core_offset | at most 3 mV, 1 sigma | 0.17 mV (0.03 and 0.17 mV at 0 and 0.5 V, 30 seeds each) | tt, 0.5 V swing | 2.83 mV | drawn core alone, kit MIM loads |
 | array_dnl | at most 0.25 LSB in every sample | 0.097 LSB (30 samples, 0.013 to 0.097) | tt | 0.15 LSB | drawn N array alone |
@@ -40,7 +40,7 @@ The figures below come from one clean-clone run of `.ci/run` on commit 4588faf, 
 | motion_corners | no wrong result | 0 wrong of 4 at each corner | tt, ss_cold, ff_hot | | extracted channel |
 | model_dnl | at most 0.75 LSB | 0.064 LSB (0.059 tt, 0.061 ss_cold) | ff_hot | 0.69 LSB | model on measured weights, its follower characterised with the light off through the sampling window |
 | model_inl | at most 2 LSB | 0.93 LSB (0.72 tt, 0.66 ff_hot) | ss_cold | 1.07 LSB | model on measured weights, its follower characterised with the light off through the sampling window |
-| model_agreement | at most 1 LSB | 1 LSB at four of the six points on 1 to 3 of the 16 steps, 0 at ss_cold at both temperatures and at tt | tt at -40 and 85 C, ff_hot at both | 0 | model against extracted channel |
+| model_agreement | at most 1 LSB | 1 LSB at five of the six points on 1 or 2 of the 16 steps, 0 at ss_cold at -40 C and at tt, 27 C | tt at -40 and 85 C, ss_cold at 85 C, ff_hot at both | 0 | model against extracted channel |
 | readout_noise (stretch) | at most 0.5 mV | 0.29 mV (0.24 at tt, 0.19 at ss_cold) | ff_hot | 0.21 mV | .noise estimate on the extracted channel |
 | logic_bench | no failure | 0 failures in 43 conversions and 138 motion conversions | | | RTL and model in Icarus |
 | logic_reset | no unknown output | 0 unknown bits in three reset windows | | | RTL in Icarus |
@@ -55,10 +55,10 @@ The motion bench converts a mid-scale exposure, then makes four motion conversio
 | Motion bench, extracted channel | tt | ss_cold, -40 C | ff_hot, 85 C |
 |---|---|---|---|
 | wrong results | 0 | 0 | 0 |
-| differences from ref_code judged (full conversion less ref_code) | +1, -2, +8, -14 | +0, -1, +7, -13 | +2, -3, +10, -17 |
-| static_energy_pj, a pixel that did not change (design target 8.5 at tt) | 9.83 | 8.38 | 13.71 |
-| changed_energy_pj, a pixel that changed | 15.36 | 12.70 | 23.31 |
-| cpu_s | 74.0 | 73.0 | 67.5 |
+| differences from ref_code judged (full conversion less ref_code) | +1, -2, +8, -14 | +1, -2, +7, -13 | +2, -2, +9, -17 |
+| static_energy_pj, a pixel that did not change (design target 8.5 at tt) | 9.75 | 8.31 | 13.65 |
+| changed_energy_pj, a pixel that changed | 15.26 | 12.58 | 23.10 |
+| cpu_s | 287.4 | 299.3 | 285.5 |
 
 The flow bench reports the controller's energy from report_power on the routed netlist at tt_025C_1v80, with the activity of one conversion and of one static motion conversion from a gate-level simulation. The specification reports the controller apart from the channel's energy. A column's figures count nerca_col's own cells, its port buffers and a 256th of the sequencer's side, whose broadcast lines are each loaded with 255 more columns' 9 fF of pin and wire.
 
@@ -69,7 +69,7 @@ The flow bench reports the controller's energy from report_power on the routed n
 | a column's logic, a conversion (column_energy_pj) | 7.75 pJ | 5 pJ, missed |
 | a column's logic, a static motion conversion (column_motion_energy_pj) | 5.39 pJ | 2.5 pJ, missed |
 
-A column's logic in a sensor of 256 columns thus takes 7.75 pJ a conversion beside the analog channel's 13.1 pJ, where the single controller took 46.0 pJ before it was split. Both column targets and the static motion conversion's analog target are missed and stand in `signoff/pending`, the column's with the two designs tried.
+A column's logic in a sensor of 256 columns thus takes 7.75 pJ a conversion beside the analog channel's 13.0 pJ, where the single controller took 46.0 pJ before it was split. Both column targets and the static motion conversion's analog target are missed and stand in `signoff/pending`, the column's with the two designs tried.
 
 The core's own configuration passes DRC in both decks and LVS on all six drawn cells, and its planted layout fault (a missing via at a sampler's source) is caught by LVS. The channel's planted faults are caught: the column reset wired to the pixel reset line by follower_energy_ratio (1.93), one unit of the N array's MSB cut from its bottom-plate track in the layout script by model_dnl (0.95 to 1 LSB at the three corners, through the weights that the characterisation measures), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures).
 
@@ -77,15 +77,16 @@ The channel bench prints the energy a conversion and the model's agreement at ev
 
 | Point | tt | tt, -40 C | tt, 85 C | ss_cold, -40 C | ss_cold, 85 C | ff_hot, -40 C | ff_hot, 85 C |
 |---|---|---|---|---|---|---|---|
-| energy_pj | 13.1 | 12.2 | 14.5 | 11.1 | 12.3 | 13.8 | 19.6 |
-| fit_error_lsb (light stopped through both samples and the pixel reset, codes up to the last step below full scale) | 0.62 | 0.59 | 0.86 | 0.67 | 0.63 | 0.85 | 0.78 |
-| model_error_lsb | 0 | 1 | 1 | 0 | 0 | 1 | 1 |
-| model_steps_differing | 0 | 1 | 1 | 0 | 0 | 1 | 3 |
-| model_mean_difference_lsb | 0.00 | -0.06 | 0.06 | 0.00 | 0.00 | 0.06 | 0.19 |
-| memory_lsb | -0.24 | -0.23 | -0.24 | -0.18 | -0.19 | -0.28 | -0.31 |
-| cpu_s of the ramp | 137 | 143 | 130 | 134 | 129 | 143 | 133 |
+| energy_pj | 13.0 | 12.1 | 14.4 | 11.0 | 12.2 | 13.7 | 19.5 |
+| fit_error_lsb (light stopped through both samples and the pixel reset, codes up to the last step below full scale) | 0.63 | 0.89 | 0.75 | 0.67 | 0.76 | 0.87 | 0.82 |
+| model_error_lsb | 0 | 1 | 1 | 0 | 1 | 1 | 1 |
+| model_steps_differing | 0 | 2 | 2 | 0 | 1 | 1 | 2 |
+| model_mean_difference_lsb | 0.00 | -0.13 | 0.00 | 0.00 | -0.06 | 0.06 | 0.13 |
+| memory_lsb | -0.24 | -0.23 | -0.24 | -0.18 | -0.19 | -0.28 | -0.30 |
+| cpu_s of the ramp | 519 | 565 | 524 | 548 | 512 | 557 | 542 |
+| block_cpu_s, the block runs that feed the model | 247 | 242 | 246 | 257 | 227 | 259 | 237 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial, less the gain times the difference of their photodiode swings. It therefore leaves out the photodiode's own lag. The dark conversion after full scale read a photodiode swing of -2.2 mV and gave code 7, where the dark one after a dark conversion read 0.2 mV and gave code 8 (conversions 1 and 2 of the channel bench at tt, `signoff sim signoff/nerca.toml channel --corner tt` on commit fc0c8b7, extracted channel). model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. The whole `.ci/run` on 8 cores took 45.1 CPU-minutes and 11.6 minutes of wall time. In that run a channel point took 129 to 143 CPU-seconds for its ramp on the extracted cells (107 to 120 with the arrays and drivers as schematics, clean-clone run of b643510) and 33 to 40 for the block runs that feed the model, and the motion bench 3.6 CPU-minutes over its three corners. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial, less the gain times the difference of their photodiode swings. It therefore leaves out the photodiode's own lag. The dark conversion after full scale read a photodiode swing of -2.1 mV and gave code 7, where the dark one after a dark conversion read 0.2 mV and gave code 8 (conversions 1 and 2 of the channel bench at tt in the same run, extracted channel). model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. In that run the spec check took 1526 s, and the motion bench took 287 to 299 CPU-seconds a corner. On the faster machine of the clean-clone run of 4588faf, whose whole `.ci/run` took 45.1 CPU-minutes and 11.6 minutes on 8 cores, the ramp took 129 to 143 CPU-seconds a point and the block runs 33 to 40. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need, and the ramp and the motion bench at ngspice's default truncation tolerance of 7, which the controller's XSPICE devices would otherwise cut to 1 (doc/design_notes.md).
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, on schematics that still carried the arrays' and drivers' wire estimates, and were not repeated on the drawn cells.
 
@@ -214,17 +215,19 @@ Run the 16-step photodiode ramp through the whole channel at the typical corner 
 
     make ramp
 
-It builds the netlists, the controller and the layouts, simulates for about 5 minutes (the ramp, then the block runs and the model at the same point), and exits 0 when the channel has converted every step, even while rows of other benches are still open.
+It builds the netlists, the controller and the layouts, simulates for about 13 CPU-minutes on the machine of the run above (the ramp, then the block runs and the model at the same point), and exits 0 when the channel has converted every step, even while rows of other benches are still open.
 
 Run the motion bench's sequence at the typical corner and print each exposure's code, decision and verdict:
 
     make motion
 
-It simulates a warm-up, a mid-scale conversion and four motion conversions with th = 4, each followed by a full conversion of the same exposure, in about a minute and a half. Each motion line gives the stored code, changed, up, the code and the full conversion's code, and says whether the result was right.
+It simulates a warm-up, a mid-scale conversion and four motion conversions with th = 4, each followed by a full conversion of the same exposure, in about 5 CPU-minutes on the same machine. Each motion line gives the stored code, changed, up, the code and the full conversion's code, and says whether the result was right.
 
 Run the tests (unit tests, the controller's testbench, the d_cosim smoke test and the sign-off of both configurations, the core first). This is the command that CI runs:
 
     make test
+
+CI does not run `make ramp` or `make motion`, because the sign-off has just simulated the same points at tt, 27 C. The unit tests (tests/typical.test) check how the two commands judge a bench's log.
 
 `make blocks` runs the block benches (array settling, switch overdrive, comparator delay, noise, offset and energy, driver timing) at every corner. They hold each block to its own budget and are not part of the sign-off. `make crossed` runs the shortest bench of each block at the crossed corners of benches/crossed.toml. `make layout` draws every drawn cell into build/layout, and `signoff extract signoff/nerca_core.toml` checks a changed layout against its schematic in seconds. After `make test`, `make plots` draws the datasheet's plots from that sign-off.
 

@@ -94,25 +94,25 @@ The photodiode integrates from one reset sample to the next signal sample, so it
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone run of `.ci/run` on commit 4588faf (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
+Every figure of the channel and motion benches comes from `signoff run signoff/nerca.toml` on commit 3340218, and the other figures from the clean-clone run of `.ci/run` on commit 4588faf, whose figures of the other channel benches were the same (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 
 | Parameter | Min | Typ (tt, 27 C) | Max | Unit | Where the extreme lies | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 8 | | bit | | design |
 | Conversion rate | | 143 | | kS/s | | design, 14 cycles of 2 MHz |
-| Full-scale photodiode swing, fitted (swing_fit_v) | 0.555 | 0.559 | 0.566 | V | ff_hot -40 C, ss_cold 85 C | channel bench, extracted channel |
+| Full-scale photodiode swing, fitted (swing_fit_v) | 0.555 | 0.560 | 0.566 | V | ff_hot -40 C, ss_cold 85 C | channel bench, extracted channel |
 | Last unsaturated step (swing_v, specification at least 0.5 V at ss_cold, -40 C) | 0.507 | 0.531 | 0.546 | V | ff_hot 85 C, ss_cold 85 C | channel bench, extracted channel |
-| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere). The ramp's light is off through both samples and the pixel reset, and its last step below full scale lies near 0.53 V (code 242 at tt), so steady light and the codes above 242 are not covered | 0.586 | 0.616 | 0.859 | LSB | tt -40 C, tt 85 C | channel bench, extracted channel |
+| Largest distance from the gain-and-offset fit, 16-step ramp (at most 1.5 at tt, 2.5 elsewhere). The ramp's light is off through both samples and the pixel reset, and its last step below full scale lies near 0.53 V (code 242 at tt), so steady light and the codes above 242 are not covered | 0.629 | 0.629 | 0.888 | LSB | tt 27 C, tt -40 C | channel bench, extracted channel |
 | Code reversals on the ramp | 0 | 0 | 0 | | every point | channel bench, extracted channel |
-| Dark code, dark conversion after a dark one | 8 | 8 | 10 | | tt and ff_hot at 85 C, where the photodiode's own leakage gives 3.8 and 4.4 mV of swing | channel bench, extracted channel |
+| Dark code, dark conversion after a dark one | 8 | 8 | 10 | | tt and ff_hot at 85 C, where the photodiode's own leakage gives 3.7 and 4.3 mV of swing | channel bench, extracted channel |
 | DNL over a fine ramp (at most 0.75), with the follower's transfer characterised with the light off through the sampling window | 0.059 | 0.059 | 0.064 | LSB | tt, ff_hot | model bench, model on measured weights at tt, ss_cold and ff_hot |
 | INL over a fine ramp (at most 2), with the follower characterised the same way | 0.659 | 0.718 | 0.929 | LSB | ff_hot, ss_cold | model bench, model on measured weights at tt, ss_cold and ff_hot |
-| Model against transistors, 16-step ramp (at most 1) | 0 | 0 | 1 | LSB | 1 at tt and ff_hot at both temperatures, on 1 to 3 of the 16 steps | channel bench, model and extracted channel |
-| Energy a conversion from VDD and VDDPIX (at most 30 at tt) | 11.06 | 13.12 | 19.62 | pJ | ss_cold -40 C, ff_hot 85 C | channel bench, extracted channel |
-| Reference energy a conversion, reported apart | 0.291 | 0.354 | 0.430 | pJ | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
+| Model against transistors, 16-step ramp (at most 1) | 0 | 0 | 1 | LSB | 1 at tt and ff_hot at both temperatures and at ss_cold 85 C, on 1 or 2 of the 16 steps | channel bench, model and extracted channel |
+| Energy a conversion from VDD and VDDPIX (at most 30 at tt) | 10.96 | 13.03 | 19.54 | pJ | ss_cold -40 C, ff_hot 85 C | channel bench, extracted channel |
+| Reference energy a conversion, reported apart | 0.306 | 0.373 | 0.454 | pJ | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
 | Wrong motion results, th = 4, four motion conversions a corner | 0 | 0 | 0 | | tt, ss_cold and ff_hot | motion bench, extracted channel |
-| Energy of a motion conversion whose pixel did not change, from VDD and VDDPIX (design target 8.5 at tt) | 8.38 | 9.83 | 13.71 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
-| Energy of a motion conversion whose pixel changed | 12.70 | 15.36 | 23.31 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
+| Energy of a motion conversion whose pixel did not change, from VDD and VDDPIX (design target 8.5 at tt) | 8.31 | 9.75 | 13.65 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
+| Energy of a motion conversion whose pixel changed | 12.58 | 15.26 | 23.10 | pJ | ss_cold -40 C, ff_hot 85 C | motion bench, extracted channel |
 | Follower energy against a static follower (at most 0.25) | | 0.124 | | | 7.04 against 56.8 pJ | follower bench, extracted channel |
 | Least static-follower bias that settles, and the bias used | | 4.30, 4.39 | | uA | ss_cold | ssf_search bench, extracted channel |
 | Pixel-path offset after double sampling, 1 sigma of 30 seeds (at most 3) | 0.023 | | 0.131 | mV | 0 V and 0.5 V of swing, tt | offset bench, extracted channel, referred to the photodiode |
@@ -121,7 +121,7 @@ Every figure comes from the clean-clone run of `.ci/run` on commit 4588faf (see 
 | Difference of the drawn arrays' attenuations over 0.5 V (at most 0.5) | 0.000 | 0.000 | 0.000 | LSB | every corner | arrays bench of the core's configuration, extracted |
 | Least bottom-plate gap of the drawn drivers, loaded by the drawn cells (at least 0.5) | 1.24 | 1.63 | 2.35 | ns | ff_hot, ss_cold | drivers_gap bench of the core's configuration, extracted |
 | Readout noise after the pixel, referred to the photodiode (stretch, at most 0.5) | 0.189 | 0.243 | 0.292 | mV rms | ss_cold, ff_hot | noise bench, .noise estimate on the extracted channel |
-| Memory, dark after full scale less dark after dark, without the photodiode's own swing difference. At tt the two dark conversions gave codes 7 and 8, with swings of -2.2 and 0.2 mV (channel bench, `signoff sim` on commit fc0c8b7) | -0.309 | -0.235 | -0.180 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
+| Memory, dark after full scale less dark after dark, without the photodiode's own swing difference. At tt the two dark conversions gave codes 7 and 8, with swings of -2.1 and 0.2 mV | -0.298 | -0.238 | -0.180 | LSB | ff_hot 85 C, ss_cold -40 C | channel bench, extracted channel |
 
 The controller's timing and test figures do not depend on the analog corners.
 
@@ -180,10 +180,10 @@ benches/lib/characterise.tcl writes these files for any corner from the channel'
 
 Release rst_n in the low half of a clock cycle. Ignore the first code after reset. Drive the references through low impedance with on-chip decoupling, because the arrays switch them every search cycle. Change motion, th and ref_code in the low half of a clock cycle, and hold ref_code from the falling edge in cycle 6 to the end of cycle 8 of a motion conversion, because the up trial's code is taken at the end of cycle 6.
 
-In a sensor one nerca_seq drives every column's nerca_col. The sequencer gates the clock for all columns and sends each search bit its own clock, so a column's logic takes 7.75 pJ a conversion and 5.39 pJ a motion conversion whose pixel did not change (gate level, with a 256th of the sequencer). Both figures are above their design targets of 5 and 2.5 pJ. A static motion conversion takes 9.8 pJ of analog energy at tt against 13.1 pJ for a conversion, so a scene that does not move costs about 27% less in the channel and its logic together. The static figure is above its design target of 8.5 pJ, mostly from the drawn arrays' bottom-plate wiring, which the follower charges in each sample.
+In a sensor one nerca_seq drives every column's nerca_col. The sequencer gates the clock for all columns and sends each search bit its own clock, so a column's logic takes 7.75 pJ a conversion and 5.39 pJ a motion conversion whose pixel did not change (gate level, with a 256th of the sequencer). Both figures are above their design targets of 5 and 2.5 pJ. A static motion conversion takes 9.7 pJ of analog energy at tt against 13.0 pJ for a conversion, so a scene that does not move costs about 27% less in the channel and its logic together. The static figure is above its design target of 8.5 pJ, mostly from the drawn arrays' bottom-plate wiring, which the follower charges in each sample.
 
 Choose th from the noise of a frame difference, about 0.5 LSB rms at tt (README, "Choosing th"). A th of 2 or more keeps false changes rare, and every step of th costs 1 LSB of sensitivity.
 
 ## How the figures were made
 
-The figures come from one clean-clone run of `.ci/run` on commit 4588faf, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF PASS) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 45.1 CPU-minutes and 11.6 minutes of wall time on 8 cores. The four planted faults of the channel were caught: the column reset wired to the pixel reset line by follower_energy_ratio (1.93), one unit of the N array's MSB cut from its bottom-plate track in the layout script by model_dnl (0.95 to 1 LSB, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on that run's sign-off folder, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
+The channel and motion benches' figures come from `signoff run signoff/nerca.toml` on commit 3340218 in the working tree of an 8-core machine, which ended SIGNOFF OPEN with only row_setup_slack and row_hold_slack failing, for want of a row bench. From that commit on, the ramp and the motion bench run at ngspice's default truncation tolerance of 7, which the controller's XSPICE devices had cut to 1 before, and the ramp's codes moved by one at 4 of its 119 conversions (doc/design_notes.md). The other figures come from one clean-clone run of `.ci/run` on commit 4588faf, which ran `signoff run signoff/nerca_core.toml` (SIGNOFF PASS) and `signoff run signoff/nerca.toml` (SIGNOFF PASS), with 45.1 CPU-minutes and 11.6 minutes of wall time on 8 cores. The four planted faults of the channel were caught in both runs, with the same figures: the column reset wired to the pixel reset line by follower_energy_ratio (1.93), one unit of the N array's MSB cut from its bottom-plate track in the layout script by model_dnl (0.95 to 1 LSB, the code next to mid-scale never reached), a search that keeps a rejected bit by logic_bench (172 failures) and an up trial at ref_code + th by logic_bench (84 failures). The core's missing via was caught by LVS. The plots were drawn by `tclsh doc/plots.tcl --runs` on the sign-off folder of the run of 4588faf, with the comparator and drivers energy from `signoff sim benches/blocks.toml comp_energy --corner tt` and `drivers_energy` (schematic). In the energy plot the rest of the channel is the channel bench's total less those three blocks, so it mixes a dark conversion's follower energy with the ramp's average and is only a remainder.
