@@ -86,7 +86,7 @@ The channel bench prints the energy a conversion and the model's agreement at ev
 | cpu_s of the ramp | 519 | 565 | 524 | 548 | 512 | 557 | 542 |
 | block_cpu_s, the block runs that feed the model | 247 | 242 | 246 | 257 | 227 | 259 | 237 |
 
-memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial, less the gain times the difference of their photodiode swings. It therefore leaves out the photodiode's own lag. The dark conversion after full scale read a photodiode swing of -2.1 mV and gave code 7, where the dark one after a dark conversion read 0.2 mV and gave code 8 (conversions 1 and 2 of the channel bench at tt in the same run, extracted channel). model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. In that run the spec check took 1526 s, and the motion bench took 287 to 299 CPU-seconds a corner. On the faster machine of the clean-clone run of 4588faf, whose whole `.ci/run` took 45.1 CPU-minutes and 11.6 minutes on 8 cores, the ramp took 129 to 143 CPU-seconds a point and the block runs 33 to 40. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need, and the ramp and the motion bench at ngspice's default truncation tolerance of 7, which the controller's XSPICE devices would otherwise cut to 1 (doc/design_notes.md).
+memory_lsb is the difference between a dark conversion after a full-scale one and a dark conversion after a dark one, read on the top plates with the MSB on trial, less the gain times the difference of their photodiode swings. It therefore leaves out the photodiode's own lag. The dark conversion after full scale read a photodiode swing of -2.1 mV and gave code 7, where the dark one after a dark conversion read 0.2 mV and gave code 8 (conversions 1 and 2 of the channel bench at tt in the same run, extracted channel). model_steps_differing counts the ramp's 16 steps at which the model's code differs from the transistors', and model_mean_difference_lsb is the mean of model less transistors over them. The open items, with their reasons, are in `signoff/pending`. In that run the spec check took 1526 s, and the motion bench took 287 to 299 CPU-seconds a corner. On the faster machine of the clean-clone run of 4588faf, whose whole `.ci/run` took 45.1 CPU-minutes and 11.6 minutes on 8 cores, the ramp, then at a truncation tolerance of 1, took 129 to 143 CPU-seconds a point and the block runs 33 to 40. No parasitic capacitor was dropped from the extraction. The ramp, the motion bench and both offset benches run at a solver tolerance of 1e-4, which the comparator's decisions and the top plates' sub-millivolt differences need, and the ramp and the motion bench at ngspice's default truncation tolerance of 7, which the controller's XSPICE devices would otherwise cut to 1 (doc/design_notes.md).
 
 The block benches were also run at seven crossed corners (`make crossed`: slow transistors with fast passives and at high supply, fast and hot at low supply with either passives, both skewed corners cold at low supply, slow and hot at low supply), on the schematic. Every block row held at each of them. The least margins were the select gap (1.85 ns against 1 ns) and the bottom-plate gaps (1.21 ns against 0.5 ns) at ss, 1.98 V, -40 C, the COL switch overdrive (215 mV against 150 mV) at fs, 1.62 V, -40 C, and the comparator delay (32 ns against 50 ns) at ss, 1.62 V, 85 C. The follower energy ratio stayed between 0.095 and 0.151. These runs were made on commit 4c1e277, on schematics that still carried the arrays' and drivers' wire estimates, and were not repeated on the drawn cells.
 

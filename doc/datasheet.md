@@ -94,7 +94,7 @@ The photodiode integrates from one reset sample to the next signal sample, so it
 
 ## Electrical characteristics
 
-Every figure of the channel and motion benches comes from `signoff run signoff/nerca.toml` on commit 3340218, and the other figures from the clean-clone run of `.ci/run` on commit 4588faf, whose figures of the other channel benches were the same (see the last section). "Extracted core" means the pixel, switches and comparator from their extracted layouts with the line, arrays and drivers as schematics. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
+Every figure of the channel and motion benches comes from `signoff run signoff/nerca.toml` on commit 3340218, and the other figures from the clean-clone run of `.ci/run` on commit 4588faf, whose figures of the other channel benches were the same (see the last section). "Extracted channel" means every product cell (pixel, switches, comparator, both arrays and the drivers) from its extracted layout (capacitance only), with only the column line as a schematic load. Minimum and maximum are taken over the seven channel points (tt at 27 C, and tt, ss_cold and ff_hot each at -40 and 85 C) unless the row names its corners. The corners are tt (1.8 V), ss_cold (1.62 V, slow devices, high resistance and capacitance) and ff_hot (1.98 V, fast devices, low resistance and capacitance).
 
 | Parameter | Min | Typ (tt, 27 C) | Max | Unit | Where the extreme lies | Source |
 |---|---|---|---|---|---|---|
